@@ -1,0 +1,43 @@
+# zanrailsar: build, tests and benches.
+#   make            build everything that is built from source (the control logic as cells)
+#   make dc8        the main job: the converter at typical on the eight DC inputs, printing codes
+#   make test       unit tests, then signoff run on each configuration (what CI runs)
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC    := build/logic
+
+.PHONY: all logic unit dc8 signoff test clean
+all: logic spice/cdac_array.spice
+
+logic: $(LOGIC)/sar_ctrl.spice
+
+# The kit's typical Liberty, copied outside the repository for yosys and abc.
+$(LOGIC)/tt.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	mkdir -p $(LOGIC)
+	cp $< $@
+
+$(LOGIC)/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys $(LOGIC)/tt.lib
+	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -s rtl/synth.ys
+
+$(LOGIC)/sar_ctrl.spice: $(LOGIC)/sar_ctrl.json rtl/netlist2spice.py
+	$(PYTHON) rtl/netlist2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+
+# The DAC array is typed out by its generator; the output is committed beside it.
+spice/cdac_array.spice: spice/gen_cdac.py
+	$(PYTHON) spice/gen_cdac.py > $@
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+dc8: all
+	signoff sim signoff/zanrailsar.toml dc8 --corner tt
+
+signoff: all
+	signoff run signoff/zanrailsar.toml
+
+test: all unit signoff
+	@echo "--- signoff/pending ---"; cat signoff/pending
+
+clean:
+	rm -rf build
