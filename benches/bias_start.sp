@@ -5,6 +5,7 @@ bias_start: bias start-up from the power-down state (plan's review, R11 and R12)
 * 1 ns edge through 50 ohm. t_settle_ns: from EN crossing VDDD/2 to the IBIAS current staying
 * within 2% of its value at 3 us. Also prints i_bias_ua (final IBIAS) and i_vdda_ua (the bias
 * block's own supply, final) and i_off_na (the bias block's supply with EN low).
+.option method=gear
 vdda vdda 0 {vdd}
 vbsup vbsup 0 {vdd}
 ven en_src 0 pwl(0 0 1u 0 1.001u {vddd})
@@ -24,6 +25,7 @@ let ib = i(vmeas)
 meas tran ifin find ib at=2.99u
 meas tran ioff avg i(vbsup) from=0.5u to=0.99u
 meas tran isup avg i(vbsup) from=2.8u to=3u
+let vh = vecmax(v(en)) / 2
 meas tran ten when v(en)=$&vh rise=1
 let err = abs(ib - ifin) - 0.02*abs(ifin)
 meas tran tlast when err=0 cross=LAST from=1u to=2.99u

@@ -34,8 +34,8 @@ xpb OUTP INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=30 ad=26.1 as=
 * load mirrors (nfet_01v8_lvt: the output common mode, one Vgs in moderate inversion, about
 * 0.4-0.5 V, leaves the pair Vsd at input common mode 0 V). Reference (diode) 4/0.5, crossed
 * output 3/0.5: gm_x / gm_d = 0.75. L = 0.5 um: load offset and output capacitance balanced.
-xda OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xxa OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xdb OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xxb OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xda OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xxa OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdb OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xxb OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends preamp

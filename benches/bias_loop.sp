@@ -1,0 +1,31 @@
+bias_loop: the beta multiplier's positive loop gain, loop broken at M2's gate
+* The bias core with the loop opened between NA (M1's diode, M4's drain) and NAG (M2's gates):
+* a bench-only 1 GH inductor closes it for DC (open above 1 Hz: 6 Gohm against about 20 kohm), a 1 F capacitor feeds the test signal into NAG.
+* Loaded as in the converter: the preamp's diode on IBIAS with the 20 fF bias line.
+* T(f) = V(NA) / V(NAG). Prints peak_gain_db, the largest 20 log |T| over 1 Hz to 10 GHz, and
+* dc_gain_db.
+vdda vdda 0 {vdd}
+vbsup vbsup 0 {vdd}
+ven en 0 {vdd}
+.include $ROOT/spice/bias.spice
+xb en ibias nag na vbsup 0 bias_core
+lbrk na nag 1e9
+cinj nag src 1
+vsrc src 0 dc 0 ac 1
+cbl ibias 0 20f
+vinp inp 0 0.3
+vinn inn 0 0.3
+vpd pd 0 0
+xpa inp inn outp outn ibias pd vdda 0 preamp
+.control
+set num_threads=1
+op
+print v(na) v(nag) v(xb.pb)
+ac dec 20 1 10g
+let tdb = db(v(na) / v(nag))
+meas ac pk max tdb
+meas ac g0 find tdb at=1
+echo "peak_gain_db = $&pk"
+echo "dc_gain_db = $&g0"
+.endc
+.end
