@@ -16,6 +16,8 @@ vlclk lclk 0 0
 vpd pd 0 0
 .include $ROOT/spice/comparator.spice
 xc inp inn lclk pd ibias outp outn vdda 0 comparator
+* the latch's SR hold has a metastable operating point: start it on one side
+.nodeset v(xc.xla.q)=0 v(xc.xla.qb)={vdd}
 .control
 set num_threads=1
 let gmin = 1e9

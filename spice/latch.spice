@@ -11,10 +11,11 @@ xcip lclkb LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=
 xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tail
 xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* input pair: 4/0.35 lvt, kept small (kickback onto the preamp outputs; its offset is divided
-* by the preamp's gain)
-xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* input pair: 8/0.5 lvt, 4 um2 a device: 10.89 mV um / 2 um = 5.4 mV a device, 7.7 mV for the
+* pair, about 1.1 mV at the converter's input after the preamp's gain of about 7; no larger,
+* for kickback onto the preamp outputs and their capacitance
+xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * cross-coupled PMOS and NMOS
 xm3 x1 x2 a1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 x2 x1 a2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
