@@ -1,13 +1,15 @@
 * cdac_drv: one side's bottom-plate drivers.
 *   D=0: bottom plate at VREF; D=1: bottom plate at VSS (monotonic switching moves a group
 *   from VREF to VSS once). BD, the dummy unit, sits at VREF always.
-*   Groups B4 and B3 (24 units, 0.55 pF, about the top plate's parasitic Cp) track VIN
-*   while sampling and go to VREF after hold: the sampled charge is then taken on Cs - 24 Cu
-*   + Cp, so full scale is VREF * Cs / (Cs + Cp - 24 Cu), about VREF, not VREF * Cs / (Cs + Cp)
-*   (second review of the plan, case 2: the plain scheme clips inside +-1.2 V).
+*   Group B4 (16 units, 0.37 pF, a little above the top plate's parasitic Cp: 11 units,
+*   0.25 pF, read from the MSB step in the converter at tt) tracks VIN while sampling and goes
+*   to VREF after hold: the sampled charge is then taken on Cs - 16 Cu + Cp, so full scale is
+*   VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V, not VREF * Cs / (Cs + Cp), 1.17 V, which
+*   clips inside +-1.2 V (second review of the plan, case 2). Chosen above Cp, so that a larger
+*   Cp at another corner still leaves full scale near VREF (B4 + B3, 24 units, would give 1.23 V).
 *   Order, from SAMPLE and SAMPLE_D (SAMPLE through a local delay of about 1.5 ns):
-*   SAMPLE falls -> top-plate switch opens (tgate) -> B4/B3 input switches open -> their
-*   drivers take over; SAMPLE rises -> drivers three-state -> input switches close.
+*   SAMPLE falls -> top-plate switch opens (tgate) -> B4's input switch opens -> its driver
+*   takes over; SAMPLE rises -> B4's driver three-states -> its input switch closes.
 * Every driver: pfet_01v8_lvt to VREF (a 1.8 V PMOS would have 1.2 - 1.07 V of overdrive at
 * -40 C), nfet_01v8 to VSS, gates from a two-inverter buffer on VDDA.
 * Sizing: tau of group k = (R_drv + 50 ohm VREF) x Ck (Cs - Ck + Cp) / (Cs + Cp) <= 1.5 ns at ss.
@@ -22,7 +24,7 @@ xs7 D7 B7 VREF VDDA VSS cdac_seg pwf=2.5 pnf=8 nwf=2 nnf=4 bwf=1
 xs6 D6 B6 VREF VDDA VSS cdac_seg pwf=2 pnf=4 nwf=2 nnf=2 bwf=0.5
 xs5 D5 B5 VREF VDDA VSS cdac_seg pwf=1 pnf=4 nwf=1 nnf=2 bwf=0.5
 xs4 D4 TRK B4 VREF VDDA VSS cdac_segt pwf=1 pnf=2 nwf=0.5 nnf=2
-xs3 D3 TRK B3 VREF VDDA VSS cdac_segt pwf=0.5 pnf=2 nwf=0.5 nnf=2
+xs3 D3 B3 VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 xs2 D2 B2 VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 xs1 D1 B1 VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 xs0 D0 B0 VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
@@ -38,27 +40,25 @@ xd3p sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 xd3n sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd4p SAMPLE_D sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n SAMPLE_D sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* TRK = SAMPLE or SAMPLE_D (drivers of B4/B3 three-stated): NOR then inverter
+* TRK = SAMPLE or SAMPLE_D (B4's driver three-stated): NOR then inverter
 xo1p o1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2p nrs SAMPLE_D o1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1n nrs SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xo2n nrs SAMPLE_D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xo3p TRK nrs VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3n TRK nrs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* TGON = SAMPLE and SAMPLE_D (B4/B3 input switches on), TGONB its complement: NAND then inverter
+* TGON = SAMPLE and SAMPLE_D (B4's input switch on), TGONB its complement: NAND then inverter
 xa1p TGONB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa2p TGONB SAMPLE_D VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa1n TGONB SAMPLE a1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa2n a1 SAMPLE_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa3p TGON TGONB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3n TGON TGONB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input switches for B4 (16 Cu, 0.37 pF) and B3 (8 Cu): lvt, as the top-plate switch, for
-* conduction over 0-1.2 V at ss; Ron of a few hundred ohm gives tau well under 1 ns, and
-* their charge injection lands on a driven node
+* input switch for B4 (16 Cu, 0.37 pF): lvt, as the top-plate switch, for conduction over
+* 0-1.2 V at ss; Ron of a few hundred ohm gives tau well under 1 ns, and its charge injection
+* lands on a node that its driver then holds
 xt4n B4 TGON VIN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4p B4 TGONB VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xt3n B3 TGON VIN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3p B3 TGONB VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 .ends cdac_drv
 
 * One group's driver: D -> two inverters on VDDA -> g -> inverter VREF/VSS -> B (B = VREF when D = 0).
@@ -72,7 +72,7 @@ xdp B g VREF VREF sky130_fd_pr__pfet_01v8_lvt W={pwf*pnf} L=0.35 nf={pnf} ad={pn
 xdn B g VSS VSS sky130_fd_pr__nfet_01v8 W={nwf*nnf} L=0.15 nf={nnf} ad={nnf/2*nwf*0.29} as={(nnf/2+1)*nwf*0.29} pd={nnf*(nwf+0.29)} ps={(nnf+2)*(nwf+0.29)}
 .ends cdac_seg
 
-* A group's driver that three-states while TRK is high (B4, B3):
+* A group's driver that three-states while TRK is high (B4):
 *   gp = D or TRK (PMOS off while tracking), gn = D and not TRK (NMOS off while tracking).
 .subckt cdac_segt D TRK B VREF VDDA VSS pwf=1 pnf=2 nwf=0.5 nnf=2
 xnd1p dn D VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

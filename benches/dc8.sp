@@ -1,0 +1,47 @@
+dc8: the converter on eight DC inputs at 1 MS/s (the main job)
+* The whole converter (sar_adc: switches, DAC, drivers, comparator, bias, and the control logic as
+* sky130_fd_sc_hd cell transistors, built by make), from the power-down state: EN low for 200 ns,
+* then a 1 ns edge through 50 ohm. Inputs vd1..vd8 (tests/cases/dc8/inputs.spice), each at
+* 0.6 V +- vd/2 through 50 ohm, changed with 1 ns edges about 100 ns after the hold of the conversion
+* before (the input is then off the top plates), so each is tracked for a whole track phase.
+* Prints code_1..code_8, each read 20 ns after its DRDY; benches/dc8.py prints fit_err_lsb and
+* tue_lsb from them. A missing DRDY voids the run.
+.include $ROOT/tests/cases/dc8/inputs.spice
+.option method=gear klu
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* reference: 1.2 V through 50 ohm, nothing else
+vref vref_s 0 1.2
+rref vref_s vref 50
+* clock: 16 MHz, VDDD levels, 1 ns edges, 50 ohm
+vclk clk_s 0 pulse(0 {vddd} 31.25n 1n 1n 30.25n 62.5n)
+rclk clk_s clk 50
+ven en_s 0 pwl(0 0 200n 0 201n {vddd})
+ren en_s en 50
+vip vinp_s 0 pwl(0 {0.6+vd1/2} 882.1n {0.6+vd1/2} 883.1n {0.6+vd2/2} 1882.1n {0.6+vd2/2} 1883.1n {0.6+vd3/2} 2882.1n {0.6+vd3/2} 2883.1n {0.6+vd4/2} 3882.1n {0.6+vd4/2} 3883.1n {0.6+vd5/2} 4882.1n {0.6+vd5/2} 4883.1n {0.6+vd6/2} 5882.1n {0.6+vd6/2} 5883.1n {0.6+vd7/2} 6882.1n {0.6+vd7/2} 6883.1n {0.6+vd8/2})
+vin vinn_s 0 pwl(0 {0.6-vd1/2} 882.1n {0.6-vd1/2} 883.1n {0.6-vd2/2} 1882.1n {0.6-vd2/2} 1883.1n {0.6-vd3/2} 2882.1n {0.6-vd3/2} 2883.1n {0.6-vd4/2} 3882.1n {0.6-vd4/2} 3883.1n {0.6-vd5/2} 4882.1n {0.6-vd5/2} 4883.1n {0.6-vd6/2} 5882.1n {0.6-vd6/2} 5883.1n {0.6-vd7/2} 6882.1n {0.6-vd7/2} 6883.1n {0.6-vd8/2})
+rip vinp_s vinp 50
+rin vinn_s vinn 50
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/build/logic/sar_ctrl.spice
+xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
+.save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.control
+set num_threads=1
+tran 1n 8.5u
+let vh = vecmax(v(clk)) / 2
+foreach k 1 2 3 4 5 6 7 8
+  meas tran td when v(drdy)=$&vh rise=$k
+  let tr = td + 20n
+  let code = 0
+  foreach b 9 8 7 6 5 4 3 2 1 0
+    meas tran vb find v(d$b) at=$&tr
+    if vb > $&vh
+      let code = code + 2^$b
+    end
+  end
+  echo "code_$k = $&code"
+end
+.endc
+.end

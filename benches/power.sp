@@ -1,0 +1,43 @@
+power: supply power converting at 1 MS/s (plan: budgets)
+* The whole converter with its control logic as cell transistors (never d_cosim here). EN rises at
+* 100 ns (1 ns edge, 50 ohm); the input is a 490 kHz sine of 1.068 V peak differential (-1 dBFS)
+* about 0.6 V through 50 ohm. Power is averaged over four whole conversions, from 1.6 us to
+* 5.6 us (after the first code): VDDA, VDDD and the reference source (1.2 V, its 50 ohm included).
+* Prints p_total_uw, p_vdda_uw, p_vddd_uw, p_vref_uw.
+.option method=gear klu
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* reference: 1.2 V through 50 ohm, nothing else
+vref vref_s 0 1.2
+rref vref_s vref 50
+* clock: 16 MHz, VDDD levels, 1 ns edges, 50 ohm
+vclk clk_s 0 pulse(0 {vddd} 31.25n 1n 1n 30.25n 62.5n)
+rclk clk_s clk 50
+ven en_s 0 pwl(0 0 100n 0 101n {vddd})
+ren en_s en 50
+vip vinp_s 0 sin(0.6 0.534 490k)
+vin vinn_s 0 sin(0.6 -0.534 490k)
+rip vinp_s vinp 50
+rin vinn_s vinn 50
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/build/logic/sar_ctrl.spice
+xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
+.save v(clk) i(vdda) i(vddd) i(vref)
+.control
+set num_threads=1
+tran 1n 5.6u
+meas tran ia avg i(vdda) from=1.6u to=5.6u
+meas tran id avg i(vddd) from=1.6u to=5.6u
+meas tran ir avg i(vref) from=1.6u to=5.6u
+let vd = vecmax(v(clk))
+let pa = -ia * vd * 1e6
+let pd = -id * vd * 1e6
+let pr = -ir * 1.2 * 1e6
+let pt = pa + pd + pr
+echo "p_total_uw = $&pt"
+echo "p_vdda_uw = $&pa"
+echo "p_vddd_uw = $&pd"
+echo "p_vref_uw = $&pr"
+.endc
+.end

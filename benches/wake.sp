@@ -1,0 +1,51 @@
+wake: wake-up, from the power-down state to the first right code (plan's review, R12 and R13)
+* The whole converter with its control logic as cell transistors. EN is low for the first 1 us of
+* the transient (the power-down state reached by simulation: bias at zero current, preamp tail
+* off), then rises with a 1 ns edge through 50 ohm; the bias, switches and logic start from there.
+* Input -0.3 FS (-0.36 V differential about 0.6 V, through 50 ohm) throughout.
+* Prints vin_v, and code_1..code_5 with t_drdy_1..t_drdy_5 (us from EN crossing VDDD/2, each
+* DRDY's rising edge); benches/wake.py prints t_wake_us: the first code within 1 LSB of the
+* median of the last three, only if that median lies within 24 LSB of the ideal code.
+.param vd = -0.36
+.option method=gear klu
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* reference: 1.2 V through 50 ohm, nothing else
+vref vref_s 0 1.2
+rref vref_s vref 50
+* clock: 16 MHz, VDDD levels, 1 ns edges, 50 ohm
+vclk clk_s 0 pulse(0 {vddd} 31.25n 1n 1n 30.25n 62.5n)
+rclk clk_s clk 50
+ven en_s 0 pwl(0 0 1u 0 1.001u {vddd})
+ren en_s en 50
+vip vinp_s 0 {0.6+vd/2}
+vin vinn_s 0 {0.6-vd/2}
+rip vinp_s vinp 50
+rin vinn_s vinn 50
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/build/logic/sar_ctrl.spice
+xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
+.save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.control
+set num_threads=1
+tran 1n 6.3u
+let vh = vecmax(v(clk)) / 2
+meas tran ten when v(en)=$&vh rise=1
+echo "vin_v = -0.36"
+foreach k 1 2 3 4 5
+  meas tran td when v(drdy)=$&vh rise=$k
+  let tr = td + 20n
+  let code = 0
+  foreach b 9 8 7 6 5 4 3 2 1 0
+    meas tran vb find v(d$b) at=$&tr
+    if vb > $&vh
+      let code = code + 2^$b
+    end
+  end
+  let tw = (td - ten) * 1e6
+  echo "code_$k = $&code"
+  echo "t_drdy_$k = $&tw"
+end
+.endc
+.end
