@@ -9,8 +9,10 @@
 * clock inverter: lclkb drives the tail (on when low) and the reset devices (on when high)
 xcip lclkb LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail
-xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* tail: weak (0.5/0.35), so that the pair runs at a low overdrive, where its gm / I and so the
+* latch's resolution is highest: 4/0.35 left a 3 mV input at the latch undecided to 8 mV of
+* x1 - x2 at the regeneration threshold, 0.5/0.35 gives 28 mV (replayed converter input, tt)
+xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * input pair: 8/0.5 lvt, 4 um2 a device: 10.89 mV um / 2 um = 5.4 mV a device, 7.7 mV for the
 * pair, about 1.1 mV at the converter's input after the preamp's gain of about 7; no larger,
 * for kickback onto the preamp outputs and their capacitance
