@@ -33,8 +33,11 @@ unit:
 dc8: all
 	signoff sim signoff/zanrailsar.toml dc8 --corner tt
 
+# every configuration in signoff/ (the locked limits file is included by its configuration)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/zanrailsar.toml
+	@for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || exit 1; done
 
 test: all unit signoff
 	@echo "--- signoff/pending ---"; cat signoff/pending

@@ -18,7 +18,7 @@ xcore EN IBIAS na na VDDA VSS bias_core
 * (bias_loop) instantiates the core alone to break the loop at M2's gate.
 .subckt bias_core EN IBIAS NAG NA VDDA VSS
 * EN inverter (VDDA levels)
-xeip enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xeip enb EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xein enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * core: L = 1 um for output resistance and matching; M2 as four copies of M1 (own instances)
 xm1 na na VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,5 +43,5 @@ xmse ns EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * power-down clamps (gate enb on NMOS, EN on PMOS): on only while EN is low
 xcna na enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcx x enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcpb pb EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpb pb EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_core

@@ -41,18 +41,18 @@ xd3n sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58
 xd4p SAMPLE_D sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n SAMPLE_D sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * TRK = SAMPLE or SAMPLE_D (B4's driver three-stated): NOR then inverter
-xo1p o1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2p nrs SAMPLE_D o1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1p o1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2p nrs SAMPLE_D o1 VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1n nrs SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xo2n nrs SAMPLE_D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xo3p TRK nrs VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo3p TRK nrs VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3n TRK nrs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * TGON = SAMPLE and SAMPLE_D (B4's input switch on), TGONB its complement: NAND then inverter
-xa1p TGONB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2p TGONB SAMPLE_D VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1p TGONB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2p TGONB SAMPLE_D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa1n TGONB SAMPLE a1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa2n a1 SAMPLE_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa3p TGON TGONB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3p TGON TGONB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3n TGON TGONB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input switch for B4 (16 Cu, 0.37 pF): lvt, as the top-plate switch, for conduction over
 * 0-1.2 V at ss; Ron of a few hundred ohm gives tau well under 1 ns, and its charge injection
@@ -64,9 +64,9 @@ xt4p B4 TGONB VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.
 * One group's driver: D -> two inverters on VDDA -> g -> inverter VREF/VSS -> B (B = VREF when D = 0).
 * Driver PMOS bulk at VREF: B never rises above VREF.
 .subckt cdac_seg D B VREF VDDA VSS pwf=1 pnf=2 nwf=0.5 nnf=2 bwf=0.5
-xb1p d1 D VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1p d1 D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1n d1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb2p g d1 VDDA VDDA sky130_fd_pr__pfet_01v8 W={4*bwf} L=0.15 nf=2 ad={bwf*2*0.29} as={bwf*4*0.29} pd={2*(2*bwf+0.29)} ps={4*(2*bwf+0.29)}
+xb2p g d1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W={4*bwf} L=0.15 nf=2 ad={bwf*2*0.29} as={bwf*4*0.29} pd={2*(2*bwf+0.29)} ps={4*(2*bwf+0.29)}
 xb2n g d1 VSS VSS sky130_fd_pr__nfet_01v8 W={2*bwf} L=0.15 nf=2 ad={bwf*0.29} as={bwf*2*0.29} pd={2*(bwf+0.29)} ps={4*(bwf+0.29)}
 xdp B g VREF VREF sky130_fd_pr__pfet_01v8_lvt W={pwf*pnf} L=0.35 nf={pnf} ad={pnf/2*pwf*0.29} as={(pnf/2+1)*pwf*0.29} pd={pnf*(pwf+0.29)} ps={(pnf+2)*(pwf+0.29)}
 xdn B g VSS VSS sky130_fd_pr__nfet_01v8 W={nwf*nnf} L=0.15 nf={nnf} ad={nnf/2*nwf*0.29} as={(nnf/2+1)*nwf*0.29} pd={nnf*(nwf+0.29)} ps={(nnf+2)*(nwf+0.29)}
@@ -75,18 +75,18 @@ xdn B g VSS VSS sky130_fd_pr__nfet_01v8 W={nwf*nnf} L=0.15 nf={nnf} ad={nnf/2*nw
 * A group's driver that three-states while TRK is high (B4):
 *   gp = D or TRK (PMOS off while tracking), gn = D and not TRK (NMOS off while tracking).
 .subckt cdac_segt D TRK B VREF VDDA VSS pwf=1 pnf=2 nwf=0.5 nnf=2
-xnd1p dn D VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd1p dn D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd1n dn D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * n1 = NOR(D, TRK); gp = not n1
-xp1p p1 D VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2p n1 TRK p1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1p p1 D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2p n1 TRK p1 VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1n n1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp2n n1 TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp3p gp n1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3p gp n1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp3n gp n1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gn = NOR(not D, TRK)
-xq1p q1 dn VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2p gn TRK q1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq1p q1 dn VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2p gn TRK q1 VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1n gn dn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xq2n gn TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdp B gp VREF VREF sky130_fd_pr__pfet_01v8_lvt W={pwf*pnf} L=0.35 nf={pnf} ad={pnf/2*pwf*0.29} as={(pnf/2+1)*pwf*0.29} pd={pnf*(pwf+0.29)} ps={(pnf+2)*(pwf+0.29)}

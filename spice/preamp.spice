@@ -11,7 +11,7 @@
 * pair offset sigma 1.6 mV.
 .subckt preamp INP INN OUTP OUTN IBIAS PD VDDA VSS
 * PD inverter: pdb low while PD is high
-xpip pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpip pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpin pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tail mirror: reference diode takes IBIAS (4.5 uA at tt, sunk by the bias); tail = 6 copies, 27 uA.
 * L = 1 um for output resistance (common-mode rejection); W = 4 um keeps Vov near 0.2 V so the
@@ -24,7 +24,7 @@ xt4 tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 xt5 tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt6 tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down clamp on the mirror gate line
-xpc IBIAS pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc IBIAS pdb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: pfet_01v8_lvt, bulk at VDDA (body effect lifts |Vt| at low common mode, where the
 * drains have least room). 90 x 1 um = 90 um2 a device: 10.89 mV um / sqrt(90) = 1.15 mV a
 * device, 1.6 mV for the pair. L = 1 um rather than 0.5 um at the same area: half the drain

@@ -7,9 +7,9 @@
 .subckt tgate IN OUT SAMPLE VDDA VSS
 * gate drivers: SAMPLE -> sb (PMOS gate) -> s (NMOS gate); each switch gate is about
 * 0.08 pF (NMOS 32 x 0.25 um) / 0.8 pF (PMOS 240 x 0.35 um): drivers sized for edges of about 1 ns
-xi1p sb SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xi1p sb SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xi1n sb SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi2p s sb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xi2p s sb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xi2n s sb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the switch. NMOS L = 0.25 um, not the least 0.15 um: at ff, 105 C the 0.15 um lvt device,
 * gate at VSS, leaks 18 nA from a 1.2 V input into a top plate near 0 V, past the 5 nA that
