@@ -7,7 +7,11 @@ dc8: the converter on eight DC inputs at 1 MS/s (the main job)
 * Prints code_1..code_8, each read 20 ns after its DRDY; benches/dc8.py prints fit_err_lsb and
 * tue_lsb from them. A missing DRDY voids the run.
 .include $ROOT/tests/cases/dc8/inputs.spice
-.option method=gear klu
+* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
+* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
+* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
+* ss and ff (a stuck power-down flop, an eleventh decision).
+.option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * reference: 1.2 V through 50 ohm, nothing else

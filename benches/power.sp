@@ -4,7 +4,11 @@ power: supply power converting at 1 MS/s (plan: budgets)
 * about 0.6 V through 50 ohm. Power is averaged over four whole conversions, from 1.6 us to
 * 5.6 us (after the first code): VDDA, VDDD and the reference source (1.2 V, its 50 ohm included).
 * Prints p_total_uw, p_vdda_uw, p_vddd_uw, p_vref_uw.
-.option method=gear klu
+* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
+* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
+* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
+* ss and ff (a stuck power-down flop, an eleventh decision).
+.option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * reference: 1.2 V through 50 ohm, nothing else

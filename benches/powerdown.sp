@@ -6,7 +6,11 @@ powerdown: supply currents after EN falls in mid-conversion (plan's review, R10)
 * Prints i_vdda_ua, i_vddd_ua, i_vref_ua, and the top plates' extremes after EN falls:
 * top_max_v and top_min_v, with top_over_v (above VDDA) and top_under_v (below VSS; both 0 when
 * within the rails).
-.option method=gear klu
+* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
+* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
+* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
+* ss and ff (a stuck power-down flop, an eleventh decision).
+.option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * reference: 1.2 V through 50 ohm, nothing else

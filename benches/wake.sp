@@ -7,7 +7,11 @@ wake: wake-up, from the power-down state to the first right code (plan's review,
 * DRDY's rising edge); benches/wake.py prints t_wake_us: the first code within 1 LSB of the
 * median of the last three, only if that median lies within 24 LSB of the ideal code.
 .param vd = -0.36
-.option method=gear klu
+* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
+* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
+* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
+* ss and ff (a stuck power-down flop, an eleventh decision).
+.option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * reference: 1.2 V through 50 ohm, nothing else

@@ -84,3 +84,15 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
     the latch's lvt tail, off with its gate at VDDA, leaked 0.3 uA (pfet_01v8_lvt at L = 0.35 um:
     642 nA/um). Fix: those PMOS are pfet_01v8_hvt (0.25 nA/um), as in the kit's logic cells, and
     the latch tail is a pfet_01v8 1/0.35 um. The blocks alone then draw about 8 nA at ff.
+
+## The converter in ngspice
+
+14. **No code at ss and ff.** The first converter runs at ss and ff printed no DRDY. At ss the
+    power-down flip-flop (dfstp_1, D tied low) never cleared and the synchroniser never
+    released the logic; at ff the cycle counter took an eleventh decision. The logic alone did
+    the same, and each cell alone worked; the outcome changed with the time step (right at a
+    0.2 ns maximum step, wrong at 1 ns, wrong another way with trapezoidal integration). Cause:
+    ngspice's default charge tolerance for step control, 1e-14 C, is more than the whole charge
+    of a logic cell's internal node (a few fF at 1.8 V), so the step control never looked at
+    those nodes. Fix: the converter benches set chgtol = 1e-15 C: the logic alone is then right
+    at ss, tt and ff, with the same timing as at a 0.2 ns step. The cost is run time.
