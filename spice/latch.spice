@@ -15,11 +15,12 @@ xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * 8 mV of x1 - x2 by the regeneration threshold, this one 27 mV (replayed converter input, tt).
 * Not lvt: off in power-down with its gate at VDDA, an lvt tail leaks 0.3 uA at ff, 105 C.
 xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: 8/0.5 lvt, 4 um2 a device: 10.89 mV um / 2 um = 5.4 mV a device, 7.7 mV for the
-* pair, about 1.1 mV at the converter's input after the preamp's gain of about 7; no larger,
-* for kickback onto the preamp outputs and their capacitance
-xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* input pair: 16/1 lvt, 16 um2 a device: 10.89 mV um / 4 um = 2.7 mV a device, 3.9 mV for the
+* pair, about 0.7 mV at the converter's input after the preamp's gain of 5.7 at common mode 0 V
+* (8/0.5 gave an offset sigma of 2.62 mV over 30 samples, this 2.44 mV); no larger, for
+* kickback onto the preamp outputs and their capacitance
+xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * cross-coupled PMOS and NMOS
 xm3 x1 x2 a1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 x2 x1 a2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
