@@ -27,7 +27,42 @@ VINN -[tgate]-+-- cdac_array (N) -- TOPN --+    ^ IBIAS     ^ LCLK             (
 
 ## Results
 
-@RESULTS@
+Every figure below is **schematic** (transistor-level netlists with junction areas and estimated
+wire loads), from `signoff sim signoff/zanrailsar.toml BENCH --corner C` runs of 2026-12-25.
+No block is drawn yet, and the model is not built: those rows stand in `signoff/pending`.
+
+| row (specification) | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| wake_up: EN to the first right code | <= 2 us (stretch 1.5 us) | 1.219 us | 1.219 us | 1.219 us | wake |
+| function_tt: error from the best line, 8 DC inputs | <= 1 LSB at tt | 0.51 LSB | (0.87 LSB) | (0.80 LSB) | dc8 |
+| function: error from the ideal line | <= 24 LSB | 1.5 LSB | 3.0 LSB | 6.0 LSB | dc8 |
+| active_power, 1 MS/s | <= 250 uW at tt | 101.1 uW | - | - | power |
+| powerdown_current (VDDA) | <= 5 uA at ff | - | - | 0.015 uA | powerdown |
+| decision_time, 1.2 mV | <= 20 ns at ss | - | 1.94 ns | - | comparator |
+| offset_sigma, common mode 0 V, 30 samples | <= 2 mV at tt | **2.44 mV, unmet** | - | - | offset |
+| bias_startup, to 2% | <= 500 ns | 61 ns | 76 ns | 49 ns | bias_start |
+| bias_stability, peak loop gain | <= -1 dB | -6.7 dB | -6.6 dB | -6.7 dB | bias_loop |
+| sndr, model | >= 56 dB | not built | | | model |
+| model_agreement | <= 1 LSB at tt | not built | | | agree |
+| logic_bench, logic_reset | 0 failures | not built | | | logic |
+| flow violations, setup and hold slack | 0, >= 0 ns | not built | | | flow |
+
+The project's own rows (block budgets of the plan):
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| switch_leakage | <= 5 nA at ff | 1.9 nA | tgate_leak |
+| switch_tau_spread | <= 0.4 ns at ss | **0.99 ns, unmet** (0.29 ns at tt) | tgate_ron |
+| dac_settling | <= 28 ns at ss | 12.7 ns | dac_settle |
+| preamp_gain | >= 10 | **5.7 tt, 6.9 ss, 1.6 ff, unmet** | preamp_ac |
+| preamp_tau | <= 2.5 ns at ss | **6.1 ns, unmet** | preamp_ac |
+| preamp_current | <= 40 uA at tt | 31.3 uA | preamp_ac |
+
+Also read from those runs: power at tt is VDDA 74.6 uW, VDDD 17.7 uW, reference 8.8 uW; in
+power-down at ff, VDDD draws 14.9 uA (the logic cells' leakage) and the reference 0.005 uA; the
+top plates stay within the rails when EN falls in mid-conversion. Codes at tt for the eight
+inputs -1.18 ... +1.18 V: 7, 156, 311, 460, 601, 747, 897, 1016 (ideal 8, 157, 311, 460, 601,
+746, 896, 1015); gain error +0.26%.
 
 ## Commands
 

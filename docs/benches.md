@@ -3,14 +3,15 @@
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners its rows
 name (`signoff sim signoff/zanrailsar.toml BENCH --corner C` runs one). Each deck sets
 `num_threads=1`. Run times are wall-clock at tt on one thread each, read from the run logs'
-times of 2026-12-25, with four to eight such runs side by side on the 8-core machine.
+times of 2026-12-25, with seven such runs side by side on the 8-core machine (the converter
+benches; the block benches ran alone).
 
 | bench | purpose | row | corners | run time at tt |
 |---|---|---|---|---|
-| wake | the converter from the power-down state (EN low 1 us, then a real EN edge), input -0.3 FS; `benches/wake.py` gives the first code within 1 LSB of the median of the last three, only if that median is within 24 LSB of ideal | wake_up, wake_up_stretch | tt, ss, ff | 8.2 min |
-| dc8 | the converter on the eight DC inputs of `tests/cases/dc8/inputs.spice` at 1 MS/s; `benches/dc8.py` gives the error from the best line and from the ideal line | function_tt, function | tt, ss, ff | 11.5 min |
-| power | the converter on a 490 kHz sine, power of VDDA, VDDD and the reference over four conversions, logic as cell transistors | active_power | tt | 7.8 min |
-| powerdown | the converter converting, EN falls in mid-conversion; VDDA current over the last 500 ns of 3 us; the top plates' excursion beyond the rails | powerdown_current | ff | 2.9 min (ff) |
+| wake | the converter from the power-down state (EN low 1 us, then a real EN edge), input -0.3 FS; `benches/wake.py` gives the first code within 1 LSB of the median of the last three, only if that median is within 24 LSB of ideal | wake_up, wake_up_stretch | tt, ss, ff | 12.5 min |
+| dc8 | the converter on the eight DC inputs of `tests/cases/dc8/inputs.spice` at 1 MS/s; `benches/dc8.py` gives the error from the best line and from the ideal line | function_tt, function | tt, ss, ff | 17.4 min (ss 19.7 min) |
+| power | the converter on a 490 kHz sine, power of VDDA, VDDD and the reference over four conversions, logic as cell transistors | active_power | tt | 11.7 min |
+| powerdown | the converter converting, EN falls in mid-conversion; VDDA current over the last 500 ns of 3 us; the top plates' excursion beyond the rails | powerdown_current | ff | 2.9 min at ff (before the charge tolerance of the converter benches was set; longer now) |
 | comparator | bias + comparator level, +-1.2 mV at input common modes 0 V and 0.6 V, inputs as top plates; the worse decision time | decision_time | ss | 14 s |
 | offset | bias + comparator level at common mode 0 V, bisection of the trip point with alterparam and reset | offset_sigma (30 samples) | tt | 29 s a sample |
 | bias_start | bias with its preamp load, from EN low, a real EN edge; settling to 2% | bias_startup | tt, ss, ff | 3 s |
