@@ -56,7 +56,7 @@ def with_junctions(block):
     """Give each transistor line of a kit cell without ad= its junction areas (see above)."""
     out = []
     for line in block.splitlines():
-        if re.match(r"^x\S*\s.*sky130_fd_pr__[np]fet", line, re.I) and not re.search(r"\bad=", line, re.I):
+        if re.match(r"^x\S*\s.*sky130_fd_pr__\S*[np]fet", line, re.I) and not re.search(r"\bad=", line, re.I):
             m = re.search(r"\bw=(\S+)", line, re.I)
             if not m:
                 raise ValueError(f"transistor with no width: {line!r}")

@@ -2,19 +2,20 @@
 *   D=0: bottom plate at VREF; D=1: bottom plate at VSS (monotonic switching moves a group
 *   from VREF to VSS once). BD, the dummy unit, sits at VREF always.
 *   Group B4 (16 units, 0.37 pF, a little above the top plate's parasitic Cp: 11 units,
-*   0.25 pF, read from the MSB step in the converter at tt) tracks VIN while sampling and goes
+*   0.25 pF, read from the MSB step of a development run of the converter at tt) tracks VIN while sampling and goes
 *   to VREF after hold: the sampled charge is then taken on Cs - 16 Cu + Cp, so full scale is
 *   VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V, not VREF * Cs / (Cs + Cp), 1.17 V, which
 *   clips inside +-1.2 V (second review of the plan, case 2). Chosen above Cp, so that a larger
 *   Cp at another corner still leaves full scale near VREF (B4 + B3, 24 units, would give 1.23 V).
-*   Order, from SAMPLE and SAMPLE_D (SAMPLE through a local delay of about 1.5 ns):
+*   Order, from SAMPLE and SAMPLE_D (SAMPLE through a local delay,
+*   estimated at 1-2 ns; not simulated on its own):
 *   SAMPLE falls -> top-plate switch opens (tgate) -> B4's input switch opens -> its driver
 *   takes over; SAMPLE rises -> B4's driver three-states -> its input switch closes.
 * Every driver: pfet_01v8_lvt to VREF (a 1.8 V PMOS would have 1.2 - 1.07 V of overdrive at
 * -40 C), nfet_01v8 to VSS, gates from a two-inverter buffer on VDDA.
 * Sizing: tau of group k = (R_drv + 50 ohm VREF) x Ck (Cs - Ck + Cp) / (Cs + Cp) <= 1.5 ns at ss.
 * B8 sees about 3 pF. Conversion moves groups VREF -> VSS only, so the NMOS sets the speed:
-* B8 NMOS 16/0.15 (about 40 ohm at -40 C); PMOS 40/0.35 restores VREF while tracking. Widths halve
+* B8 NMOS 16/0.15 (about 40 ohm at -40 C, by hand estimate); PMOS 40/0.35 restores VREF while tracking. Widths halve
 * with each lower group down to the least useful device.
 * Junction areas for nf fingers of width wf (nf even): ad = nf/2 wf 0.29, as = (nf/2+1) wf 0.29,
 * pd = nf (wf + 0.29), ps = (nf + 2)(wf + 0.29).
@@ -31,7 +32,7 @@ xs0 D0 B0 VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 * dummy unit: a B0 driver with its input tied low, so BD has B0's junctions and sits at VREF
 xsd VSS BD VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 * SAMPLE_D: four inverters of long channel (L = 1 um), each loaded by the next,
-* a few hundred ps a stage: enough for the top-plate switch gates to turn off first
+* estimated at a few hundred ps a stage (not simulated on its own): meant to be enough for the top-plate switch gates to turn off first
 xd1p sd1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1n sd1 SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd2p sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,7 +29,8 @@ xpc IBIAS pdb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 p
 * drains have least room). 90 x 1 um = 90 um2 a device: 10.89 mV um / sqrt(90) = 1.15 mV a
 * device, 1.6 mV for the pair. L = 1 um rather than 0.5 um at the same area: half the drain
 * junction and Miller overlap on the outputs, and a higher Vsg, which keeps the pair saturated
-* at input common mode 0 V (gain 4.7 there at tt with L = 0.5 um x 180 um: 2.1). About 13.5 uA
+* at input common mode 0 V (preamp_ac at tt, gain at 0 V with crossed ratio 0.8: 1.9 with
+* 180 x 0.5 um, 4.7 with 90 x 1 um; 5.7 with this ratio of 0.85). About 13.5 uA
 * a side at tt: weak to moderate inversion. 15 fingers of 6 um.
 * The INP device's drain is OUTN (its current falls as INP rises).
 xpa OUTN INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=15 ad=13.92 as=13.92 pd=100.6 ps=100.6

@@ -9,7 +9,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dc8  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "dc8")
-V3 = [-0.6, 0.0, 0.6]           # ideal codes 256, 512, 768 exactly
+V3 = [-0.6, 0.0, 0.6]
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()           # ideal codes 256, 512, 768 exactly
 
 
 class KnownAnswers(unittest.TestCase):
@@ -42,22 +47,22 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(low["tue_lsb"], 9.5)
 
     def test_constant_codes_fail_the_ideal_line(self):
-        vds = dc8.read_inputs(open(os.path.join(CASES, "inputs.spice")).read())
+        vds = dc8.read_inputs(read("inputs.spice"))
         f = dc8.figures(vds, [512] * 8)
         self.assertAlmostEqual(f["fit_err_lsb"], 0.0)   # a flat line fits a dead converter...
         self.assertGreater(f["tue_lsb"], 400)           # ...which the ideal line catches
 
     def test_reversed_codes_fail(self):
-        vds = dc8.read_inputs(open(os.path.join(CASES, "inputs.spice")).read())
+        vds = dc8.read_inputs(read("inputs.spice"))
         good = [8, 157, 311, 460, 601, 746, 896, 1015]
         f = dc8.figures(vds, list(reversed(good)))
         self.assertGreater(f["tue_lsb"], 900)
         self.assertLess(f["gain_err_pct"], -150)
 
     def test_product_inputs_and_ideal_log(self):
-        vds = dc8.read_inputs(open(os.path.join(CASES, "inputs.spice")).read())
+        vds = dc8.read_inputs(read("inputs.spice"))
         self.assertEqual(vds, [-1.18, -0.83, -0.47, -0.12, 0.21, 0.55, 0.9, 1.18])
-        codes = dc8.read_codes(open(os.path.join(CASES, "run_ideal.log")).read())
+        codes = dc8.read_codes(read("run_ideal.log"))
         f = dc8.figures(vds, codes)
         self.assertLessEqual(f["tue_lsb"], 0.5 + 1e-9)
         self.assertLess(f["fit_err_lsb"], 0.6)
@@ -66,11 +71,11 @@ class KnownAnswers(unittest.TestCase):
 class MustFail(unittest.TestCase):
     def test_garbled_code(self):
         with self.assertRaises(dc8.BadInput):
-            dc8.read_codes(open(os.path.join(CASES, "run_garbled.log")).read())
+            dc8.read_codes(read("run_garbled.log"))
 
     def test_missing_codes(self):
         with self.assertRaises(dc8.BadInput):
-            dc8.read_codes(open(os.path.join(CASES, "run_short.log")).read())
+            dc8.read_codes(read("run_short.log"))
 
     def test_code_out_of_range(self):
         text = "\n".join(f"code_{k} = {100 * k}" for k in range(1, 8)) + "\ncode_8 = 1024\n"

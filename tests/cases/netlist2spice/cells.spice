@@ -8,5 +8,5 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u ad=0.26 as=0.26 pd=2.52 ps=2.52
 X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X2 VGND B a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X3 a_1# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_1# A Y VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
 .ends

@@ -58,9 +58,10 @@ The project's own rows (block budgets of the plan):
 | preamp_tau | <= 2.5 ns at ss | **6.1 ns, unmet** | preamp_ac |
 | preamp_current | <= 40 uA at tt | 31.3 uA | preamp_ac |
 
-Also read from those runs: power at tt is VDDA 74.6 uW, VDDD 17.7 uW, reference 8.8 uW; in
-power-down at ff, VDDD draws 14.9 uA (the logic cells' leakage) and the reference 0.005 uA; the
-top plates stay within the rails when EN falls in mid-conversion. Codes at tt for the eight
+Also read from those runs: power at tt is VDDA 74.6 uW, VDDD 17.7 uW, reference 8.8 uW. From the
+`signoff run` of CI (`.ci/run`, 2026-12-25), powerdown at ff: VDDD draws 12.6 uA (the logic
+cells' leakage) and the reference 0.005 uA; the top plates stay between 0.008 V and 1.067 V when
+EN falls in mid-conversion. That whole run took about 20 minutes on the 8-core machine. Codes at tt for the eight
 inputs -1.18 ... +1.18 V: 7, 156, 311, 460, 601, 747, 897, 1016 (ideal 8, 157, 311, 460, 601,
 746, 896, 1015); gain error +0.26%.
 

@@ -13,7 +13,8 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
    against the 5 nA that 1/8 LSB of droop in 700 ns on 12.3 pF allows (1 mV over a conversion,
    a distortion since only the side with the high input leaks). Cause: short-channel leakage of
    the lvt device with its gate at VSS. Fix: L = 0.25 um (W kept): 1.9 nA at ff; 0.35 and
-   0.5 um gave no further gain (2.4 and 2.2 nA, junction and PMOS leakage remain). The project
+   0.5 um gave no further gain (2.4 and 2.2 nA; the remainder was not split between junction and
+   PMOS leakage). The project
    row switch_leakage holds it at ff.
 3. **On-resistance spread at ss (open).** A plain lvt transmission gate with W = 32/240 um reads
    tau spread 0.29 ns at tt but 0.99 ns at ss (tgate_ron), against 0.4 ns: at -40 C and 1.7 V
@@ -31,7 +32,8 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
 5. **Full scale (second review of the plan, case 2).** With all bottom plates at VREF while
    tracking, full scale is VREF * Cs / (Cs + Cp): with Cp of 11 units (0.25 pF, read from the
    MSB step in the converter at tt, 587 mV for 256 units) it is 1.175 V, inside the required
-   +-1.2 V. Fix: group B4 (16 units) tracks the input while sampling and goes to VREF after hold;
+   +-1.2 V. (That Cp was read in a development run of the converter at tt, +0.3 V input, whose
+   deck is not kept.) Fix: group B4 (16 units) tracks the input while sampling and goes to VREF after hold;
    full scale VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V at that Cp. B4 + B3 (24 units) was the
    first choice; with the measured Cp it would give 1.23 V, a larger gain error, so B4 alone
    is kept. The dc8 inputs at +-1.18 V hold it: a clipping converter misses function_tt there.
@@ -55,9 +57,9 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
 9. **No gain at input common mode 0 V.** With the pair at 180/0.5 um, preamp_ac read a gain of
    1.9 at 0 V (tt): the pair's source sat at 0.60 V and the outputs at 0.53 V, so the pair was in
    triode. Fix: the same area as 90/1 um (higher Vsg, half the drain junction and overlap):
-   gain 5.7 at 0 V and 7.1 at 0.6 V at tt with crossed-mirror ratio 0.85. Still open against the
-   plan's gain of 10 and tau of 2.5 ns (tau 4.6 ns at tt): the offset-sized NMOS loads put about
-   150 fF on each output. At ff the gain at 0 V is 1.6 (the pair's |Vt| is lowest hot). Listed
+   gain 4.7 at 0 V (ratio 0.8), and 5.7 at 0 V, 7.1 at 0.6 V at tt with crossed-mirror ratio
+   0.85. Still open against the plan's gain of 10 and tau of 2.5 ns (tau 5.1 ns at tt, 6.1 ns at
+   ss): by estimate, the offset-sized NMOS loads put about 150 fF on each output. At ff the gain at 0 V is 1.6 (the pair's |Vt| is lowest hot). Listed
    in signoff/pending.
 10. **Preamp current read 89 uA.** The latch's SR hold took its symmetric, metastable operating
     point in .op, and its output buffers conducted. Fix: the AC bench sets the hold's nodes; the
@@ -67,7 +69,8 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
     comparator alone decided right. Cause: the latch's PMOS pair ran at a high overdrive (its
     tail 4/0.35 um fully on), so a 3 mV input to the latch built only 8 mV between x1 and x2 by the
     regeneration threshold, within reach of the kickback's asymmetry. Fix: tail 0.5/0.35 um:
-    28 mV in the same replay; decision time 1.0 ns at tt, 1.4 ns at ss.
+    28 mV in the same replay; decision time 1.0 ns at tt, 1.4 ns at ss (1.46 and 1.94 ns after
+    the larger pair of note 15).
 
 ## Benches
 
@@ -96,3 +99,12 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
     of a logic cell's internal node (a few fF at 1.8 V), so the step control never looked at
     those nodes. Fix: the converter benches set chgtol = 1e-15 C: the logic alone is then right
     at ss, tt and ff, with the same timing as at a 0.2 ns step. The cost is run time.
+
+## Offset
+
+15. **Offset sigma 2.62 mV over 30 samples at tt (row: 2 mV; open).** The offset bench with
+    mismatch (`signoff sim signoff/zanrailsar.toml offset --corner tt --samples 30`) read 2.62 mV
+    with the latch pair at 8/0.5 um. Cause, by estimate: the latch pair's 7.7 mV divided by a
+    preamp gain of only 5.7 at common mode 0 V adds about 1.35 mV to the preamp pair's planned
+    1.6 mV and its loads' share. Fix tried: latch pair 16/1 um: 2.44 mV. Still unmet; what remains
+    is the preamp's own pair and loads and its low gain at 0 V (listed in signoff/pending).
