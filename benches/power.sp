@@ -27,16 +27,15 @@ rin vinn_s vinn 50
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/build/logic/sar_ctrl.spice
 xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
-.save v(clk) i(vdda) i(vddd) i(vref)
+.save v(vdda) v(vddd) i(vdda) i(vddd) i(vref)
 .control
 set num_threads=1
 tran 1n 5.6u
 meas tran ia avg i(vdda) from=1.6u to=5.6u
 meas tran id avg i(vddd) from=1.6u to=5.6u
 meas tran ir avg i(vref) from=1.6u to=5.6u
-let vd = vecmax(v(clk))
-let pa = -ia * vd * 1e6
-let pd = -id * vd * 1e6
+let pa = -ia * vecmax(v(vdda)) * 1e6
+let pd = -id * vecmax(v(vddd)) * 1e6
 let pr = -ir * 1.2 * 1e6
 let pt = pa + pd + pr
 echo "p_total_uw = $&pt"

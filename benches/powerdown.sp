@@ -29,7 +29,7 @@ rin vinn_s vinn 50
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/build/logic/sar_ctrl.spice
 xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
-.save v(clk) i(vdda) i(vddd) i(vref) v(xadc.topp) v(xadc.topn)
+.save v(vdda) i(vdda) i(vddd) i(vref) v(xadc.topp) v(xadc.topn)
 .control
 set num_threads=1
 tran 1n 3u
@@ -40,7 +40,7 @@ meas tran pmax max v(xadc.topp) from=1.1u to=3u
 meas tran nmax max v(xadc.topn) from=1.1u to=3u
 meas tran pmin min v(xadc.topp) from=1.1u to=3u
 meas tran nmin min v(xadc.topn) from=1.1u to=3u
-let vdd = vecmax(v(clk))
+let vdd = vecmax(v(vdda))
 let ida = -ia * 1e6
 let idd = -id * 1e6
 let idr = -ir * 1e6

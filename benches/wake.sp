@@ -2,11 +2,13 @@ wake: wake-up, from the power-down state to the first right code (plan's review,
 * The whole converter with its control logic as cell transistors. EN is low for the first 1 us of
 * the transient (the power-down state reached by simulation: bias at zero current, preamp tail
 * off), then rises with a 1 ns edge through 50 ohm; the bias, switches and logic start from there.
-* Input -0.3 FS (-0.36 V differential about 0.6 V, through 50 ohm) throughout.
+* Input +10.5 mV differential (4.5 LSB above the mid-scale transition, ideal code 516.5) about
+* 0.6 V through 50 ohm throughout: the MSB decision, the earliest after EN, has only 10.5 mV of
+* overdrive, so a comparator whose bias has not settled shows as a code 5 LSB off.
 * Prints vin_v, and code_1..code_5 with t_drdy_1..t_drdy_5 (us from EN crossing VDDD/2, each
 * DRDY's rising edge); benches/wake.py prints t_wake_us: the first code within 1 LSB of the
 * median of the last three, only if that median lies within 24 LSB of the ideal code.
-.param vd = -0.36
+.param vd = 0.0105
 * Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
 * below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
 * that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
@@ -36,7 +38,7 @@ set num_threads=1
 tran 1n 6.3u
 let vh = vecmax(v(clk)) / 2
 meas tran ten when v(en)=$&vh rise=1
-echo "vin_v = -0.36"
+echo "vin_v = 0.0105"
 foreach k 1 2 3 4 5
   meas tran td when v(drdy)=$&vh rise=$k
   let tr = td + 20n

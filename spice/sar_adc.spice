@@ -19,7 +19,7 @@ xdrn D_N8 D_N7 D_N6 D_N5 D_N4 D_N3 D_N2 D_N1 D_N0 VINN SAMPLE
 xcmp TOPP TOPN LCLK PD IBIAS CMPP CMPN VDDA VSS comparator
 xbias EN IBIAS VDDA VSS bias
 * control logic, sky130_fd_sc_hd cells on VDDD
-xlog CLK EN CMPP SAMPLE LCLK PD D_P8 D_P7 D_P6 D_P5 D_P4 D_P3 D_P2 D_P1 D_P0
+xlog CLK EN CMPP SAMPLE LCLK EQR PD D_P8 D_P7 D_P6 D_P5 D_P4 D_P3 D_P2 D_P1 D_P0
 + D_N8 D_N7 D_N6 D_N5 D_N4 D_N3 D_N2 D_N1 D_N0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY VDDD VSS sar_ctrl
 * estimated wire loads

@@ -23,8 +23,7 @@ class KnownAnswer(unittest.TestCase):
         with open(os.path.join(CASES, "cells.spice")) as f:
             kit = f.read()
         self.orders = n2s.kit_pin_orders(kit)
-        self.blocks = n2s.cell_blocks(kit)
-        self.text = n2s.convert(load("two.json"), self.orders, "top", self.blocks)
+        self.text = n2s.convert(load("two.json"), self.orders, "top")
         self.lines = self.text.splitlines()
 
     def test_ports_msb_first_then_supplies(self):
@@ -36,56 +35,27 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(self.lines[2], "x1 n5 A1 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__nand2_1")
         self.assertEqual(self.lines[3], ".ends top")
 
-    def test_junction_areas_added_where_missing(self):
-        inv = [l for l in self.lines if l.startswith("X0 VGND A Y")][0]
-        # W = 0.65 um: ad = 0.65 x 0.29 = 0.1885 um2, pd = 2 (0.65 + 0.29) = 1.88 um
-        self.assertIn("ad=0.1885 as=0.1885 pd=1.88 ps=1.88", inv)
-        pmos = [l for l in self.lines if l.startswith("X1 VPWR A Y")][0]
-        self.assertIn("ad=0.29 as=0.29 pd=2.58 ps=2.58", pmos)
-
-    def test_junction_areas_on_the_kit_special_device(self):
-        special = [l for l in self.lines if l.startswith("X3 a_1# A Y")][0]
-        # W = 0.36 um: ad = 0.1044 um2, pd = 2 (0.36 + 0.29) = 1.3 um
-        self.assertIn("ad=0.1044 as=0.1044 pd=1.3 ps=1.3", special)
-
-    def test_existing_junction_areas_kept(self):
-        given = [l for l in self.lines if l.startswith("X0 Y A VPWR")][0]
-        self.assertTrue(given.endswith("ad=0.26 as=0.26 pd=2.52 ps=2.52"))
-        self.assertEqual(given.count("ad="), 1)
-
-    def test_each_used_cell_defined_once(self):
-        self.assertEqual(self.text.count(".subckt sky130_fd_sc_hd__inv_1 "), 1)
-        self.assertEqual(self.text.count(".subckt sky130_fd_sc_hd__nand2_1 "), 1)
-
-    def test_number_scale(self):
-        self.assertAlmostEqual(n2s.number("650000u"), 0.65)
-        self.assertAlmostEqual(n2s.number("1e+06u"), 1.0)
-        with self.assertRaises(ValueError):
-            n2s.number("wide")
-
-
 class MustFail(unittest.TestCase):
     def setUp(self):
         with open(os.path.join(CASES, "cells.spice")) as f:
             kit = f.read()
         self.orders = n2s.kit_pin_orders(kit)
-        self.blocks = n2s.cell_blocks(kit)
 
     def test_unknown_cell(self):
         with self.assertRaises(ValueError):
-            n2s.convert(load("unknown_cell.json"), self.orders, "top", self.blocks)
+            n2s.convert(load("unknown_cell.json"), self.orders, "top")
 
     def test_unconnected_pin(self):
         with self.assertRaises(ValueError):
-            n2s.convert(load("open_pin.json"), self.orders, "top", self.blocks)
+            n2s.convert(load("open_pin.json"), self.orders, "top")
 
     def test_output_tied_to_constant(self):
         with self.assertRaises(ValueError):
-            n2s.convert(load("tied_output.json"), self.orders, "top", self.blocks)
+            n2s.convert(load("tied_output.json"), self.orders, "top")
 
     def test_missing_module(self):
         with self.assertRaises(ValueError):
-            n2s.convert(load("two.json"), self.orders, "nosuch", self.blocks)
+            n2s.convert(load("two.json"), self.orders, "nosuch")
 
     def test_kit_file_without_cells(self):
         with self.assertRaises(ValueError):
