@@ -1,74 +1,88 @@
-offset: comparator input-referred offset at input common mode 0 V (plan's review, R5 and R9)
-* bias + comparator level, inputs as top plates (12.3 pF through 100 ohm), common mode 0 V,
-* differential input vd (INP = vd/2, INN = -vd/2). Each trial: EN rises at 10 ns, one LCLK pulse
-* at 300 ns (31 ns, 0.2 ns edges, 50 ohm), OUTP read at 330 ns. A bisection on vd over +-40 mV,
-* 14 trials after the two end checks (resolution 5 uV), with alterparam and reset: the run keeps
-* its mismatch sample across them. Prints vos_mv, the vd at which the decision turns; if the ends
-* do not decide opposite ways, no figure is printed and the run fails.
+offset: comparator input-referred offset at input common modes 0 V and 0.6 V, converter timing
+* One decision cycle from 250 ns: the INP plate steps down 4 mV to its trial value 1 ns after the
+* cycle starts, EQR rises with it, LCLK is high from 281.25 ns and OUTP is read at 311 ns. The
+* trip point is found by bisection on vd over +-20 mV (12 trials after the two end checks) with
+* alterparam and reset, which keep the sample's mismatch.
 .option method=gear
-.param vd=0
+.param vd=0 cm=0
 vdda vdda 0 {vdd}
 ven en_s 0 pwl(0 0 10n 0 11n {vdd})
 ren en_s en 50
-vlc lclk_s 0 pwl(0 0 300n 0 300.2n {vdd} 331n {vdd} 331.2n 0)
+xb en ibias vdda 0 bias
+cbl ibias 0 20f
+vpd pd 0 0
+
+* CLOCKS
+vlc lclk_s 0 pwl(0 0 281.25n 0 281.45n {vdd} 312.5n {vdd} 312.7n 0)
 rlc lclk_s lclk 50
-vp inp_s 0 {vd/2}
-vn inn_s 0 {-vd/2}
+veqr eqr_s 0 pwl(0 0 251n 0 251.2n {vdd} 282.25n {vdd} 282.45n 0)
+reqr eqr_s eqr 50
+xeq eqr eqp vdda 0 eqgen
+
+* TOP PLATES
+vp inp_s 0 pwl(0 {cm+vd/2+4m} 251n {cm+vd/2+4m} 251.2n {cm+vd/2})
+vn inn_s 0 {cm-vd/2}
 rp inp_s inp 100
 rn inn_s inn 100
 cp inp 0 12.3p
 cn inn 0 12.3p
-vpd pd 0 0
-xb en ibias vdda 0 bias
-cbl ibias 0 20f
+
 .include $ROOT/spice/comparator.spice
-xc inp inn lclk pd ibias outp outn vdda 0 comparator
-.save v(lclk) v(outp) v(outn)
+xc inp inn lclk eqp pd ibias outp outn vdda 0 comparator
+.save v(lclk) v(outp)
+
 .control
-* values kept across trials are string variables: each tran opens a new plot, and vectors
-* made in one plot are not seen from the next
+* Values kept across trials are string variables: each tran opens a new plot, and vectors of
+* one plot are not seen from the next.
 set num_threads=1
-set lo = -40m
-set hi = 40m
-alterparam vd = -40m
-reset
-tran 0.05n 335n
-let vh = vecmax(v(lclk)) / 2
-set vh = $&vh
-meas tran vlo find v(outp) at=330n
-set vlo = $&vlo
-alterparam vd = 40m
-reset
-tran 0.05n 335n
-meas tran vhi find v(outp) at=330n
-set ok = 0
-if vhi > $vh
-  if $vlo < $vh
-    set ok = 1
-  end
-end
-if $ok = 1
-  let k = 0
-  set k = 0
-  while $k < 14
-    let mid = ($lo + $hi) / 2
-    set mid = $&mid
-    alterparam vd = $mid
-    reset
-    tran 0.05n 335n
-    meas tran vm find v(outp) at=330n
-    if vm > $vh
-      set hi = $mid
-    else
-      set lo = $mid
+foreach cmv 0 0.6
+  alterparam cm = $cmv
+  set lo = -20m
+  set hi = 20m
+  alterparam vd = $lo
+  reset
+  tran 0.05n 312n
+  let vh = vecmax(v(lclk)) / 2
+  set vh = "$&vh"
+  meas tran vlo find v(outp) at=311n
+  set vlo = "$&vlo"
+  alterparam vd = $hi
+  reset
+  tran 0.05n 312n
+  meas tran vhi find v(outp) at=311n
+  set ok = 0
+  if vhi > $vh
+    if $vlo < $vh
+      set ok = 1
     end
-    let k = $k + 1
-    set k = $&k
   end
-  let vos = ($lo + $hi) / 2 * 1000
-  echo "vos_mv = $&vos"
-else
-  echo "offset: the ends of the search do not decide opposite ways"
+  if $ok = 1
+    let k = 0
+    set k = 0
+    while $k < 12
+      let mid = ($lo + $hi) / 2
+      set mid = "$&mid"
+      alterparam vd = $mid
+      reset
+      tran 0.05n 312n
+      meas tran vm find v(outp) at=311n
+      if vm > $vh
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      let k = $k + 1
+      set k = "$&k"
+    end
+    let vos = ($lo + $hi) / 2 * 1000
+    if $cmv = 0
+      echo "vos_mv = $&vos"
+    else
+      echo "vos_cm06_mv = $&vos"
+    end
+  else
+    echo "offset: the ends of the search at common mode $cmv do not decide opposite ways"
+  end
 end
 .endc
 .end

@@ -1,53 +1,103 @@
-preamp_ac: preamp gain and bandwidth over input common mode (plan's review, R2 and R5)
-* The bias (EN high) feeds the preamp through its 20 fF bias line; the preamp is loaded by the
-* latch in reset (LCLK low), inside the comparator level with its wire loads. Input common mode
-* 0, 0.15, 0.3, 0.45, 0.6 and 0.65 V; small-signal differential input.
-* Prints gain_min (V/V, the least low-frequency gain), tau_ns_max (1 / (2 pi f-3dB), the worst),
-* i_preamp_ua (the comparator's supply at common mode 0.6 V: tail and mirror reference; the
-* latch draws no static current), and gain and tau at each common mode.
+preamp_ac: preamp gain, time constant, input capacitance and gain at the latch clock edge
+* The bias (EN high from the start) feeds the preamp through its 20 fF bias line; the preamp is loaded by the
+* latch inside the comparator level. The small-signal part holds EQ low; the transient part runs
+* one decision cycle with the converter's EQ pulse and reads the output difference at the LCLK
+* edge for +-1 mV stepped in 1 ns after the cycle starts. cin_ff is the charge that the step
+* draws into one input while EQ is high, over its size: the preamp's share of the top-plate
+* parasitic, at input common mode 0 V.
+.param vd=0 cm=0
 vbsup vbsup 0 {vdd}
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 xb en ibias vbsup 0 bias
 cbl ibias 0 20f
-vinp inp 0 dc 0.6 ac 0.5
-vinn inn 0 dc 0.6 ac 0.5 180
-vlclk lclk 0 0
 vpd pd 0 0
+
+* CLOCKS (the small-signal runs see both low)
+vlc lclk_s 0 pwl(0 0 281.25n 0 281.45n {vdd} 312.5n {vdd} 312.7n 0)
+rlc lclk_s lclk 50
+veqr eqr_s 0 pwl(0 0 251n 0 251.2n {vdd} 282.25n {vdd} 282.45n 0)
+reqr eqr_s eqr 50
+xeq eqr eqp vdda 0 eqgen
+
+* INPUTS
+vinp inp_s 0 dc 0.6 ac 0.5 pwl(0 {cm} 251n {cm} 251.2n {cm+vd/2})
+vinn inn_s 0 dc 0.6 ac 0.5 180 pwl(0 {cm} 251n {cm} 251.2n {cm-vd/2})
+rinp inp_s inp 100
+rinn inn_s inn 100
+
 .include $ROOT/spice/comparator.spice
-xc inp inn lclk pd ibias outp outn vdda 0 comparator
-* the latch's SR hold has a metastable operating point: start it on one side
+xc inp inn lclk eqp pd ibias outp outn vdda 0 comparator
+* The SR hold has a metastable operating point: start it on one side.
 .nodeset v(xc.xla.q)=0 v(xc.xla.qb)={vdd}
+
 .control
 set num_threads=1
-let gmin = 1e9
-let tmax = 0
-foreach cm 0 0.15 0.3 0.45 0.6 0.65
-  alter vinp dc = $cm
-  alter vinn dc = $cm
+
+* GAIN AND TIME CONSTANT
+let gainmin = 1e9
+let taumax = 0
+foreach cmv 0 0.15 0.3 0.45 0.6 0.65
+  alter vinp dc = $cmv
+  alter vinn dc = $cmv
   op
-  print v(xc.pop) v(xc.xpa.tail) i(vdda)
   ac dec 20 1k 10g
-  let vd = mag(v(xc.pop) - v(xc.pon))
-  meas ac g0 find vd at=1k
+  let vdo = mag(v(xc.pop) - v(xc.pon))
+  meas ac g0 find vdo at=1k
   let g3 = g0 / sqrt(2)
-  meas ac f3 when vd=$&g3 fall=1
+  meas ac f3 when vdo=$&g3 fall=1
   let tau = 1e9 / (2 * 3.14159265 * f3)
-  echo "cm $cm: gain $&g0, tau $&tau ns"
-  if g0 < gmin
-    let gmin = g0
+  echo "cm $cmv: gain $&g0, tau $&tau ns"
+  if g0 < gainmin
+    let gainmin = g0
   end
-  if tau > tmax
-    let tmax = tau
+  if tau > taumax
+    let taumax = tau
   end
 end
+set gainmin = "$&gainmin"
+set taumax = "$&taumax"
+
+* SUPPLY
 alter vinp dc = 0.6
 alter vinn dc = 0.6
 op
 let ipa = -i(vdda) * 1e6
-print v(xc.pop) v(xc.pon) v(xc.xpa.tail) v(ibias)
-echo "gain_min = $&gmin"
-echo "tau_ns_max = $&tmax"
-echo "i_preamp_ua = $&ipa"
+set ipa = "$&ipa"
+
+* GAIN AT THE LATCH CLOCK EDGE
+set glmin = 1e9
+foreach cmv 0 0.65
+  alterparam cm = $cmv
+  alterparam vd = 1m
+  reset
+  tran 0.05n 282n
+  let dout = v(xc.pop) - v(xc.pon)
+  meas tran dpos find dout at=281.2n
+  meas tran qpos integ i(vinp) from=250n to=259n
+  set dpos = "$&dpos"
+  set qpos = "$&qpos"
+  alterparam vd = -1m
+  reset
+  tran 0.05n 282n
+  let dout = v(xc.pop) - v(xc.pon)
+  meas tran dneg find dout at=281.2n
+  meas tran qneg integ i(vinp) from=250n to=259n
+  let gl = ($dpos - dneg) / 2m
+  let cin = abs($qpos - qneg) / 1m * 1e15
+  if $cmv = 0
+    set cin = "$&cin"
+  end
+  echo "cm $cmv: gain at LCLK $&gl"
+  if gl < $glmin
+    set glmin = "$&gl"
+  end
+end
+
+echo "gain_min = $gainmin"
+echo "tau_ns_max = $taumax"
+echo "gain_lclk = $glmin"
+echo "cin_ff = $cin"
+echo "i_preamp_ua = $ipa"
 .endc
 .end

@@ -1,9 +1,6 @@
-tgate_leak: sampling switch off-state current into the held top plate (second review, case 1)
-* SAMPLE low. Nine copies of the switch, IN and OUT each at 0, 0.6 or 1.2 V, OUT held by a
-* source whose current is read: channel and junction leakage together, the current that makes
-* the held top plate droop. Taken from a transient (a 200 ns settle, then the mean over 800 ns),
-* never from .op. Budget: 1/8 LSB (0.29 mV) on 12.3 pF in 700 ns allows 5 nA.
-* Prints i_off_max_na, the largest magnitude, and i_off_IN_OUT_na for each pair (mV).
+tgate_leak: sampling switch off-current into a held top plate, power-down supply, plate capacitance
+* Nine switches held off, IN and OUT each at 0, 0.6 or 1.2 V. OUT is held by a source whose
+* current is the plate's droop current, averaged over 200 ns to 1 us of a transient.
 vdda vdda 0 {vdd}
 vs sample 0 0
 vi0_0 i0_0 0 0
@@ -19,7 +16,7 @@ vi600_0 i600_0 0 0.6
 vo600_0 o600_0 0 0
 x600_0 i600_0 o600_0 sample vdda 0 tgate
 vi600_600 i600_600 0 0.6
-vo600_600 o600_600 0 0.6
+vo600_600 o600_600 0 0.6 ac 1
 x600_600 i600_600 o600_600 sample vdda 0 tgate
 vi600_1200 i600_1200 0 0.6
 vo600_1200 o600_1200 0 1.2
@@ -36,6 +33,8 @@ x1200_1200 i1200_1200 o1200_1200 sample vdda 0 tgate
 .control
 set num_threads=1
 tran 1n 1u
+
+* OFF-CURRENT
 let imax = 0
 meas tran i0_0 avg i(vo0_0) from=200n to=1u
 let i0_0n = abs(i0_0) * 1e9
@@ -92,5 +91,17 @@ if i1200_1200n > imax
   let imax = i1200_1200n
 end
 echo "i_off_max_na = $&imax"
+
+* POWER-DOWN SUPPLY
+* Nine switches share vdda; the pair of one converter is two of them
+meas tran ivdda avg i(vdda) from=200n to=1u
+let ipair = abs(ivdda) * 2 / 9 * 1e6
+echo "i_pd_pair_ua = $&ipair"
+
+* PLATE CAPACITANCE
+* What the off switch adds to the top plate at 0.6 V, input at 0.6 V
+ac lin 1 1meg 1meg
+let cout = abs(imag(i(vo600_600))) / (2 * pi * 1e6) * 1e15
+echo "c_out_ff = $&cout"
 .endc
 .end
