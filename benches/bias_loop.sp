@@ -16,7 +16,7 @@ cbl ibias 0 20f
 vinp inp 0 0.3
 vinn inn 0 0.3
 vpd pd 0 0
-xpa inp inn outp outn ibias pd vdda 0 preamp
+xpa inp inn outp outn ibias pd 0 vdda 0 preamp
 .control
 set num_threads=1
 op

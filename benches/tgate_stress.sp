@@ -38,7 +38,7 @@ xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.95 ps
 cwire Y VSS 30f
 .ends sample_buffer
 
-.save v(in) v(out) v(ind) v(outd) v(vdda) v(xsw.g) v(xswd.g) v(xsw.ct) v(xswd.ct) v(xsw.cb) v(xswd.cb) v(xsw.x) v(xswd.x) v(xsw.n1) v(xswd.n1) v(xsw.bst) v(xswd.bst) v(xsw.bstb) v(xswd.bstb) v(xsw.sb) v(xswd.sb) v(xsw.tgn) v(xswd.tgn) v(xsw.tgp) v(xswd.tgp)
+.save v(in) v(out) v(ind) v(outd) v(vdda) v(xsw.g) v(xswd.g) v(xsw.ct) v(xswd.ct) v(xsw.cb) v(xswd.cb) v(xsw.x) v(xswd.x) v(xsw.n1) v(xswd.n1) v(xsw.bst) v(xswd.bst) v(xsw.bstb) v(xswd.bstb) v(xsw.bstd) v(xswd.bstd) v(xsw.sb) v(xswd.sb) v(xsw.tgn) v(xswd.tgn) v(xsw.tgp) v(xswd.tgp)
 
 .control
 set num_threads=1
@@ -70,7 +70,7 @@ let stress[12] = vecmax(abs(v(xsw.bst) - v(xsw.cb)))
 let stress[13] = vecmax(abs(v(xsw.g) - v(xsw.cb)))
 let stress[14] = vecmax(abs(v(in) - v(xsw.g)))
 let stress[15] = vecmax(abs(v(in) - v(xsw.cb)))
-let stress[16] = vecmax(abs(v(xsw.cb) - v(xsw.bstb)))
+let stress[16] = vecmax(abs(v(xsw.cb) - v(xsw.bstd)))
 let stress[17] = vecmax(abs(v(xsw.cb) - 0))
 let stress[18] = vecmax(abs(v(xsw.bstb) - 0))
 let stress[19] = vecmax(abs(v(xsw.g) - v(xsw.n1)))
@@ -97,7 +97,7 @@ let stress[39] = vecmax(abs(v(xswd.bst) - v(xswd.cb)))
 let stress[40] = vecmax(abs(v(xswd.g) - v(xswd.cb)))
 let stress[41] = vecmax(abs(v(ind) - v(xswd.g)))
 let stress[42] = vecmax(abs(v(ind) - v(xswd.cb)))
-let stress[43] = vecmax(abs(v(xswd.cb) - v(xswd.bstb)))
+let stress[43] = vecmax(abs(v(xswd.cb) - v(xswd.bstd)))
 let stress[44] = vecmax(abs(v(xswd.cb) - 0))
 let stress[45] = vecmax(abs(v(xswd.bstb) - 0))
 let stress[46] = vecmax(abs(v(xswd.g) - v(xswd.n1)))

@@ -93,3 +93,106 @@ Review of the plan
      - moderate
      - Terms rebalanced
      - power at tt; the SNDR waits for the model
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Hot leakage of the sampling switch moves the held plate of the side whose input is high,
+       late in each conversion: a distortion no row saw (17.8 nA at ff with the NMOS at
+       L = 0.15 um, against 5 nA)
+     - serious
+     - Switch NMOS at L = 0.25 um, now bootstrapped: 1.46 nA at ff
+     - tgate_leak at ff (switch_leakage); the model must apply the off-current between
+       decisions (signoff/pending: model)
+   * - 2
+     - Full scale VREF Cs / (Cs + Cp) clips inside +-1.2 V (1.175 V with Cp of 11 units)
+     - serious
+     - B4 tracks the input while sampling: about 1.21 V
+     - dc8 inputs at +-1.18 V (function_tt, function)
+
+Review of the first converter
+-----------------------------
+
+R16 to R20 were simulated on the first converter's netlists and benches. R21 to R23 were found by
+reading the plan as those repairs change it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Comparator memory: a decision right after a 600 mV opposite one moves its trip point by
+       +-2.69 mV at ss, since the preamp has not recovered from saturation (tau 6.1 ns)
+     - serious
+     - @@R16
+     - comparator_memory at tt, ss, ff (project row comparator_memory, at most 0.29 mV)
+   * - R17
+     - Signal-dependent injection and Ron of the plain switch: HD3 -63.9 dBc at ss from the held
+       transfer, against -67 dBc for all sampling distortion
+     - serious
+     - Bootstrapped NMOS switch with constant Vgs: sampling_hd3_dbc -122 dBc at tt, -113 dBc at
+       ss, -83 dBc at ff; tau spread 0.13 ns at ss
+     - hold_step at tt, ss, ff (sampling_hd3_dbc); tgate_ron (switch_tau_spread)
+   * - R18
+     - Preamp gain at input common mode 0 V: 5.7 at tt, 1.6 at ff, so the latch's offset reaches
+       the input divided by 1.6 in decisions 5 to 10
+     - moderate
+     - @@R18
+     - preamp_ac at tt, ss, ff (preamp_gain)
+   * - R19
+     - Both latch x nodes rise to 0.48-0.62 V at ff before they split, near the SR inverters'
+       threshold
+     - moderate
+     - @@R19
+     - comparator at tt, ss, ff (project row latch_set_reset_exclusive)
+   * - R20
+     - VREF had no decoupling: held bottom plates dipped to 0.24 V for 3 ns at the MSB step; B4
+       floated to 2.1 V for 0.13 ns at track start
+     - minor
+     - 24 pF of MOS decoupling on VREF; make-before-break handover of B4 from delayed copies of
+       SAMPLE: VREF above 1.141 V and B4 within -0.004 V to 1.200 V at ss
+     - dac_settle at ss from the CLK edge (dac_settling; prints vref_min_v, b4_max_v, b4_min_v)
+   * - R21
+     - A memory fix by current costs 48 uA (budget 40 uA); equalising until shortly before LCLK
+       leaves the latch a gain of 1.5-2.8 and breaks the offset row
+     - serious
+     - Equalisation from the CLK edge that steps the plates to about 12 ns later (eqgen), and the
+       preamp's gain at the LCLK edge printed: @@R21
+     - preamp_ac (gain_lclk); comparator, offset and comparator_memory with the converter's
+       equalisation timing
+   * - R22
+     - A bootstrapped gate over a plate that is elsewhere: 2.4-3.0 V across the oxide at track
+       start, against 1.95 V
+     - serious
+     - Plates return a cycle before tracking; each track starts on a small plain transmission
+       gate, then boosts; cb held at VSS until the boosted gate is up: at most 1.89 V at tt,
+       1.93 V at ss, 1.94 V at ff over every device pair on the tone and on a 1.2 V DC input
+     - tgate_stress at tt, ss, ff (project row switch_stress_v)
+   * - R23
+     - A band of VREF decoupling sizes (about 130 pF to 5.6 nF) leaves more than 1/8 LSB on the
+       comparator 25 ns after the MSB step
+     - moderate
+     - 24 pF in all, a 1.2 ns pole with the 50 ohm; counted in dac_settle
+     - dac_settle at ss
+   * - Benches
+     - power and powerdown scaled VDDA current by the clock's amplitude; the wake input gave the
+       MSB 350 mV of overdrive; dac_settle was timed from an ideal D edge
+     - moderate
+     - Each supply's own voltage; wake input 4.5 LSB above mid-scale; dac_settle from the CLK
+       edge through kit flip-flops
+     - power, powerdown, wake, dac_settle

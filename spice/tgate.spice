@@ -31,8 +31,11 @@ xb1n bst sb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.
 xb2n bst sdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb3p bstb bst VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb3n bstb bst VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bstd releases cb two inverters after the kick, once g has turned xmib on
-xb4p bstx bstb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bstd releases cb about 1 ns (ff) after the kick, once g is up and xmib holds cb at IN. Released
+* sooner, cb follows ct down while g takes its charge, to -0.45 V, and bst sits 2.35 V above it.
+* The slow PMOS delays only that edge; cb is tied down again at once after the hold edge.
+xb4p bstx bstb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4 VSS bstx VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb4n bstx bstb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb5p bstd bstx VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb5n bstd bstx VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -63,7 +66,7 @@ xmxp x g ct ct sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps
 xmxs x bst cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxg x g cb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib IN g cb VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb0 cb bstd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb0 cb bstd VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     ; holds cb while g takes its charge from ct
 
 * gate discharge
 * The cascode keeps the pull-down's drain below VDDA while g sits at IN plus the boost

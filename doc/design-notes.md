@@ -16,11 +16,54 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
    0.5 um gave no further gain (2.4 and 2.2 nA; the remainder was not split between junction and
    PMOS leakage). The project
    row switch_leakage holds it at ff.
-3. **On-resistance spread at ss (open).** A plain lvt transmission gate with W = 32/240 um reads
-   tau spread 0.29 ns at tt but 0.99 ns at ss (tgate_ron), against 0.4 ns: at -40 C and 1.7 V
-   both devices are weak near 0.8 V (NMOS body effect, PMOS |Vt| 0.52 V plus body). Widening
-   moves the hump but not its ratio, and adds Cp. Listed in signoff/pending (switch_tau_spread);
-   the likely fix is a bootstrapped NMOS switch.
+3. **On-resistance spread at ss.** A plain lvt transmission gate with W = 32/240 um read a tau
+   spread of 0.29 ns at tt but 0.99 ns at ss (tgate_ron), against 0.4 ns: at -40 C and 1.7 V both
+   devices are weak near 0.8 V. Widening moved the hump but not its ratio, and added Cp. Its
+   held transfer also bent with the signal (review R17). Fix: a bootstrapped nfet_01v8_lvt
+   20/0.25 um with a 0.6 pF MIM capacitor, charged to VDDA whenever SAMPLE is low (power-down
+   included, so the first track after EN starts charged): tau spread 0.13 ns at ss, 0.14 ns at
+   tt (tgate_ron).
+4. **Gate stress at track start (review R22).** A boosted gate that rises while the top plate is
+   still at its previous sample puts up to 3 V across the oxide. Fix: the logic returns the plates
+   a cycle before tracking, and each track starts on a small plain transmission gate; the boost
+   follows after four long-channel inverters (about 10 ns at ff), and the plain gate is off again
+   before the hold edge, so its injection never reaches the plate.
+5. **Boost delay far too long.** The first delay chain (L = 4/8 um, 2x2 um MOS loads) held the
+   boost back 80 ns at tt, a quarter of the track (development run of tgate_stress, tt). Fix:
+   L = 2/4 um and 1x1 um loads: the first track after a hold settles to 0.14 mV in 28 ns at tt and
+   32 ns at ss (tgate_ron, row switch_track_settle).
+6. **Gate floated negative before the boost.** With only the hold-edge pull-down on g, g floated
+   during the plain-gate phase and the plate's swing pulled it to -0.17 V (development run of
+   tgate_stress, tt). Fix: a second pull-down (xmgh, gate bstb) holds g at VSS until the boost.
+7. **x followed cb below ground at the hold edge.** With a 0.42/1 um pull-up on x, x and cb fell
+   to about -0.5 V after the hold edge, xmg stayed on and g sat at 0.1-0.16 V for tens of ns
+   (development run of hold_step, tt, 10 ps steps). Fix: x pull-up pfet_01v8_lvt 1/0.35 um,
+   kick 2/0.15 um, xmg 2 um, xmib 0.5 um: g reaches 0 V within about 0.3 ns.
+8. **Power-down current of the switch pair 0.334 uA at ff (share 0.3 uA).** Cause (operating
+   point at ff, device currents): 169 nA a switch through xmg, a pfet_01v8 with Vsg = 0 from ct
+   into g. Fix: xmg as pfet_01v8_hvt: 0.0023 uA for the pair (tgate_leak, ff).
+9. **A model bin that stops ngspice at ff.** nfet_01v8 with 3 um fingers at L = 0.15 um stops a
+   run without ng_nomodcheck at ff, 105 C ("u0 at current temperature is not positive"); signoff
+   sets ng_nomodcheck, so its run would go on with that device's mobility negative. Fix: 2 um
+   fingers. No other 3 um finger of nfet_01v8 at L = 0.15 um is used in the project.
+10. **Stress at the kick (review R22).** tgate_stress at ff read 2.35 V, bst 2.34 V above cb.
+    Cause: cb was released two fast inverters after bst rose, while g was still drawing its charge
+    from ct; the capacitor took cb down with ct, to -0.45 V (waveforms of the ff run). Fix: the
+    edge of bstd that releases cb is delayed about 1 ns at ff by a slow PMOS (0.42/2 um) with a MOS
+    load, and the cb pull-down is 4 um, so cb stays within 0.12 V of VSS until g is up: 1.89 V at
+    tt, 1.93 V at ss, 1.94 V at ff (tgate_stress). The bench's list of device pairs had cb against
+    bstb, which no device joins once the pull-down moved to bstd; it now holds cb against bstd.
+
+Open points of the switch:
+
+- The switch gate reaches 2.83 V over its bulk at ff, and the ct n-well 2.83 V over the
+  substrate. The row switch_stress_v counts gate, drain and source pairs, because across an
+  inverted channel the oxide sees Vgs; the n-well junction is rated far above 3 V.
+- B4 moves 27-29 mV between SAMPLE falling and the switch turning off (hold_step, tt, ss, ff).
+  Most of it is the input itself: while g falls, ct is pulled down through xmg and cb draws its
+  charge from IN, which dips by about 30 mV behind its 50 ohm. The dip is common to both sides
+  and the held transfer stays linear (sampling_hd3_dbc below -82 dBc at every corner), but with a
+  moving input the dip's timing could matter; the model is to take it from hold_step.
 
 ## DAC and drivers
 
@@ -37,6 +80,25 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
    full scale VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V at that Cp. B4 + B3 (24 units) was the
    first choice; with the measured Cp it would give 1.23 V, a larger gain error, so B4 alone
    is kept. The dc8 inputs at +-1.18 V hold it: a clipping converter misses function_tt there.
+
+6. **Reference bounce at the MSB step (review R20, R23).** At the MSB step of a Vd = 0 conversion
+   at tt the held groups' bottom plates dipped from 1.2 V to 0.24 V for about 3 ns, since VREF
+   behind its 50 ohm had no decoupling. A large decoupling is no cure: the step draws about
+   3.6 pC, and what is left on VREF 25 ns later (50 ohm times Cdec is a pole of its own) reaches
+   the comparator through the held groups; by estimate 130 pF to 5.6 nF leaves more than 1/8 LSB.
+   Fix: 12 pF a side (16 nfet_01v8 10/9 um MOS capacitors on each driver, 24 pF on VREF in all),
+   a 1.2 ns pole: VREF stays above 1.131 V at tt and 1.141 V at ss, and B8 settles to 1/8 LSB
+   in 10.7 ns at tt, 14.0 ns at ss from the CLK edge (dac_settle).
+7. **B4 floated at track start (review R20).** B4 went to 2.1 V for 0.13 ns when tracking began
+   after a large input, because its driver let go of VREF before the tracking switch closed (the
+   PMOS bulk is at VREF). Fix: a make-before-break handover from two delayed copies of SAMPLE:
+   the tracking switch closes on SAMPLE or its first delay, and the driver goes to high impedance
+   only between the first and second delay. dac_settle reads B4 between -0.004 V and 1.200 V at
+   ss.
+8. **dac_settle was timed from an ideal D edge.** The plan counts the DAC from the CLK edge
+   through the logic's flip-flops. Fix: the bench drives SAMPLE and D8..D0 from dfrtp_1 flip-flops
+   of the kit on CLK, and times every step from the CLK edge (the whole logic in the loop took
+   9 minutes a run for the same figure).
 
 ## Bias
 
@@ -108,3 +170,19 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
     preamp gain of only 5.7 at common mode 0 V adds about 1.35 mV to the preamp pair's planned
     1.6 mV and its loads' share. Fix tried: latch pair 16/1 um: 2.44 mV. Still unmet; what remains
     is the preamp's own pair and loads and its low gain at 0 V (listed in signoff/pending).
+
+## Control logic
+
+- **The logic's drain capacitance was missing.** signoff simulated the logic from the kit's cell
+  netlists, which carry no junction areas, so the converter benches saw the logic light. Fix:
+  every kit cell that synthesis uses is listed as a `[[cell]]` with the kit's own layout,
+  extracted with `parasitics = "c"` (tests/test_logic_cells.py holds the list against the build).
+  rtl/netlist2spice.py is kept over yosys's `write_spice`, because the Liberty cells carry no power
+  pins and `write_spice` cannot place them; it now only writes the cell instances.
+- **Equalisation needs its own edge.** The preamp's outputs are shorted from the CLK edge that
+  steps the plates until about 12 ns later (review R21). The logic gives EQR, CLK high during the
+  cycles whose falling edge starts a decision, from a flip-flop on the falling edge of CLK; the
+  eqgen cell makes the pulse from its rise with an RC delay.
+- **Plates back before tracking (review R22).** The plates now return on the last decision's edge,
+  one cycle before SAMPLE rises, and tracking takes cycles 0 to 4, so the switch never closes onto
+  a plate that is still moving.
