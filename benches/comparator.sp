@@ -1,9 +1,4 @@
 comparator: decision time for 1.2 mV at input common modes 0 V and 0.6 V, converter timing
-* Cycles of 62.5 ns from 400 ns. In each, the plates move 1 ns after the cycle starts, EQR rises
-* with them and falls 1 ns after mid-cycle, LCLK is high in the second half. Decisions:
-* -10 mV at 0 V (sets OUTN, not judged), +1.2 mV and -1.2 mV at 0 V, +1.2 mV and -1.2 mV at 0.6 V,
-* then +10 uV at 0 V (not judged), where the latch regenerates slowest.
-* Prints t_dec_ns (the worst of the four judged), eq_end_ns and sr_both_set_v.
 .option method=gear
 vdda vdda 0 {vdd}
 ven en_s 0 pwl(0 0 10n 0 11n {vdd})
@@ -26,6 +21,8 @@ reqr eqr_s eqr 50
 xeq eqr eqp vdda 0 eqgen
 
 * TOP PLATES
+* -10 mV at 0 V to set OUTN, then +-1.2 mV at 0 V and at 0.6 V (judged), then +10 uV at 0 V,
+* where the latch regenerates slowest (not judged).
 vp inp_s 0 pwl(0 -5m 463.5n -5m 463.7n 0.6m 526n 0.6m 526.2n -0.6m 588.5n -0.6m 588.7n 0.6006
 + 651n 0.6006 651.2n 0.5994 713.5n 0.5994 713.7n 5u)
 vn inn_s 0 pwl(0 5m 463.5n 5m 463.7n -0.6m 526n -0.6m 526.2n 0.6m 588.5n 0.6m 588.7n 0.5994

@@ -1,12 +1,7 @@
 comparator_memory: trip-point shift after a 600 mV decision against that after a 2 mV one
-* Floating top plates (11.8 pF to a bottom plate driven through 50 ohm, 0.1 pF to VSS), so any
-* charge that the comparator leaves on them stays. Decision A is taken with the high plate sp (or
-* sn) above its final value; 0.5 ns after LCLK falls that plate's bottom plate steps down, and
-* decision B is taken at common mode 0.32 V with EQ and LCLK at the converter's timing. The trip
-* point of B is the top-plate difference at its LCLK edge. kick_mv is the top-plate difference
-* that decision B and the next EQ pulse leave behind.
 .option method=gear
 .param x=0 sp=0 sn=0 cm=0.32 cs=11.8p cpx=0.1p
+* kstep makes a bottom-plate step move its top plate by sp against the preamp gate (0.23 pF)
 .param kstep={(cs + cpx + 0.23p) / cs}
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
@@ -23,6 +18,8 @@ reqr eqr_s eqr 50
 xeq eqr eqp vdda 0 eqgen
 
 * TOP PLATES
+* Each plate floats on its sampling capacitor, so charge that the comparator leaves on it stays.
+* 0.5 ns after LCLK falls the high side's bottom plate steps down by sp or sn, as the DAC does.
 vbp botp_s 0 pwl(0 1.2 83n 1.2 83.2n {1.2 - sp*kstep})
 rbp botp_s botp 50
 csp inp botp {cs}
@@ -63,7 +60,9 @@ foreach case 1 2 3 4
     alterparam sn = 2m
   end
 
-  * search on x; the trip is read as the top-plate difference at the LCLK edge
+  * TRIP POINT OF THE SECOND DECISION
+  * It is read as the top-plate difference at its LCLK edge. kick_mv is what that decision and
+  * the next EQ pulse leave on the plates.
   set lo = -12m
   set hi = 12m
   alterparam x = $lo

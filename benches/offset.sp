@@ -1,8 +1,4 @@
 offset: comparator input-referred offset at input common modes 0 V and 0.6 V, converter timing
-* One decision cycle from 250 ns: the INP plate steps down 4 mV to its trial value 1 ns after the
-* cycle starts, EQR rises with it, LCLK is high from 281.25 ns and OUTP is read at 311 ns. The
-* trip point is found by bisection on vd over +-20 mV (12 trials after the two end checks) with
-* alterparam and reset, which keep the sample's mismatch.
 .option method=gear
 .param vd=0 cm=0
 vdda vdda 0 {vdd}
@@ -20,6 +16,7 @@ reqr eqr_s eqr 50
 xeq eqr eqp vdda 0 eqgen
 
 * TOP PLATES
+* The INP plate steps down 4 mV to its trial value with the plates, as a DAC step does.
 vp inp_s 0 pwl(0 {cm+vd/2+4m} 251n {cm+vd/2+4m} 251.2n {cm+vd/2})
 vn inn_s 0 {cm-vd/2}
 rp inp_s inp 100
@@ -33,8 +30,11 @@ xc inp inn lclk eqp pd ibias outp outn vdda 0 comparator
 
 .control
 * Values kept across trials are string variables: each tran opens a new plot, and vectors of
-* one plot are not seen from the next.
+* one plot are not seen from the next. alterparam and reset keep the sample's mismatch.
 set num_threads=1
+
+* TRIP POINT BY BISECTION
+* Over +-20 mV, 12 steps after the two end checks, reading OUTP just before LCLK falls.
 foreach cmv 0 0.6
   alterparam cm = $cmv
   set lo = -20m

@@ -1,10 +1,4 @@
 preamp_ac: preamp gain, time constant, input capacitance and gain at the latch clock edge
-* The bias (EN high from the start) feeds the preamp through its 20 fF bias line; the preamp is loaded by the
-* latch inside the comparator level. The small-signal part holds EQ low; the transient part runs
-* one decision cycle with the converter's EQ pulse and reads the output difference at the LCLK
-* edge for +-1 mV stepped in 1 ns after the cycle starts. cin_ff is the charge that the step
-* draws into one input while EQ is high, over its size: the preamp's share of the top-plate
-* parasitic, at input common mode 0 V.
 .param vd=0 cm=0
 vbsup vbsup 0 {vdd}
 vdda vdda 0 {vdd}
@@ -13,7 +7,8 @@ xb en ibias vbsup 0 bias
 cbl ibias 0 20f
 vpd pd 0 0
 
-* CLOCKS (the small-signal runs see both low)
+* CLOCKS
+* Both sit low in the small-signal runs, so EQ is open there.
 vlc lclk_s 0 pwl(0 0 281.25n 0 281.45n {vdd} 312.5n {vdd} 312.7n 0)
 rlc lclk_s lclk 50
 veqr eqr_s 0 pwl(0 0 251n 0 251.2n {vdd} 282.25n {vdd} 282.45n 0)
@@ -66,6 +61,8 @@ let ipa = -i(vdda) * 1e6
 set ipa = "$&ipa"
 
 * GAIN AT THE LATCH CLOCK EDGE
+* The output difference is read just before LCLK rises, for +-1 mV stepped with the plates.
+* cin_ff is the charge drawn into INP while EQ is high, over the step, at common mode 0 V.
 set glmin = 1e9
 foreach cmv 0 0.65
   alterparam cm = $cmv

@@ -34,7 +34,8 @@ xxb OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.5 L=1 nf=2 ad=1.2325 as=2.
 
 * BLEED
 * Each output sinks three tail units against the pair's three, about 0.9 of the pair current
-* once the sinks' lower Vds is counted. Long L keeps their gm, and so their offset, low.
+* once the sinks' lower Vds is counted. Their gm is close to the pair's, so their mismatch
+* reaches the input almost in full: 72 um2 a sink keeps it to 0.38 mV.
 xnb bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xsa OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xsb OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
