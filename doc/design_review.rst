@@ -139,7 +139,8 @@ reading the plan as those repairs change it.
      - Comparator memory: a decision right after a 600 mV opposite one moves its trip point by
        +-2.69 mV at ss, since the preamp has not recovered from saturation (tau 6.1 ns)
      - serious
-     - @@R16
+     - Equalisation of the preamp outputs from the plates' CLK edge to about 12 ns later (R21):
+       0.0007 mV at tt, 0.0004 mV at ss, 0.004 mV at ff
      - comparator_memory at tt, ss, ff (project row comparator_memory, at most 0.29 mV)
    * - R17
      - Signal-dependent injection and Ron of the plain switch: HD3 -63.9 dBc at ss from the held
@@ -152,13 +153,16 @@ reading the plan as those repairs change it.
      - Preamp gain at input common mode 0 V: 5.7 at tt, 1.6 at ff, so the latch's offset reaches
        the input divided by 1.6 in decisions 5 to 10
      - moderate
-     - @@R18
+     - A bleed into each output takes nine tenths of the pair current, so the loads' Vgs stays
+       low; pair 90/1.5 um lvt: least gain 43.5 at tt, 50.6 at ss, 26.6 at ff. The time constant
+       is now 46.5 ns at ss (preamp_tau unmet, four attempts in the design notes)
      - preamp_ac at tt, ss, ff (preamp_gain)
    * - R19
      - Both latch x nodes rise to 0.48-0.62 V at ff before they split, near the SR inverters'
        threshold
      - moderate
-     - @@R19
+     - Long weak NMOS in the set-reset inverters lift their threshold above the common level:
+       both hold inputs are never pulled more than 0.079 V below VDDA at once (tt, ss, ff)
      - comparator at tt, ss, ff (project row latch_set_reset_exclusive)
    * - R20
      - VREF had no decoupling: held bottom plates dipped to 0.24 V for 3 ns at the MSB step; B4
@@ -172,7 +176,7 @@ reading the plan as those repairs change it.
        leaves the latch a gain of 1.5-2.8 and breaks the offset row
      - serious
      - Equalisation from the CLK edge that steps the plates to about 12 ns later (eqgen), and the
-       preamp's gain at the LCLK edge printed: @@R21
+       preamp's gain at the LCLK edge printed: 21.0 at tt, 16.8 at ss, 19.1 at ff (project row preamp_gain_lclk, at least 10)
      - preamp_ac (gain_lclk); comparator, offset and comparator_memory with the converter's
        equalisation timing
    * - R22

@@ -119,10 +119,12 @@ Open points of the switch:
 9. **No gain at input common mode 0 V.** With the pair at 180/0.5 um, preamp_ac read a gain of
    1.9 at 0 V (tt): the pair's source sat at 0.60 V and the outputs at 0.53 V, so the pair was in
    triode. Fix: the same area as 90/1 um (higher Vsg, half the drain junction and overlap):
-   gain 4.7 at 0 V (ratio 0.8), and 5.7 at 0 V, 7.1 at 0.6 V at tt with crossed-mirror ratio
-   0.85. Still open against the plan's gain of 10 and tau of 2.5 ns (tau 5.1 ns at tt, 6.1 ns at
-   ss): by estimate, the offset-sized NMOS loads put about 150 fF on each output. At ff the gain at 0 V is 1.6 (the pair's |Vt| is lowest hot). Listed
-   in signoff/pending.
+   gain 4.7 at 0 V (ratio 0.8), and 5.7 at 0 V at tt with crossed-mirror ratio 0.85, but 1.6 at
+   ff, where the pair's |Vt| is lowest hot and leaves it little drain room (review R18). Fix: a
+   bleed of three tail units into each output (nfet_01v8 24/3 um) takes nine tenths of the pair
+   current, so the NMOS loads carry a tenth, their Vgs stays low and the outputs sit low enough
+   for the pair at common mode 0 V; the pair is 90/1.5 um lvt for more Vsg. The least gain over
+   0-0.65 V is now 43.5 at tt, 50.6 at ss, 26.6 at ff (preamp_ac).
 10. **Preamp current read 89 uA.** The latch's SR hold took its symmetric, metastable operating
     point in .op, and its output buffers conducted. Fix: the AC bench sets the hold's nodes; the
     preamp itself draws 31 uA at tt.
@@ -133,6 +135,38 @@ Open points of the switch:
     regeneration threshold, within reach of the kickback's asymmetry. Fix: tail 0.5/0.35 um:
     28 mV in the same replay; decision time 1.0 ns at tt, 1.4 ns at ss (1.46 and 1.94 ns after
     the larger pair of note 15).
+
+16. **Preamp time constant (preamp_tau, unmet).** preamp_ac at ss reads 46.5 ns against 2.5 ns.
+    Gain and time constant are set by the same output conductance, so their product is
+    gm / Cout: a gain of 10 in 2.5 ns needs 637 MHz at ss, where the pair gives 0.195 mS at
+    9.6 uA a side, so each output could carry at most 49 fF. The outputs carry the load mirrors'
+    gates, the latch pair and the pair's own overlap and junctions: 170-200 MHz. Four resizings
+    in an exploration copy of preamp_ac (within 5% of the bench at ss):
+
+    | attempt | change | gain at ss | tau at ss | why it falls short |
+    |---|---|---|---|---|
+    | 1 | load mirrors 2/1 and 1.7/1 | 53-61 | 24-29 ns | the rest of the capacitance stays |
+    | 2 | as 1, latch pair 2/0.5 | 53-61 | 18-22 ns | 3.4 ns at a gain of 10; latch offset share about 0.7 mV (estimate) |
+    | 3 | as 2, bleed sinks 8/1 | 5.0-7.1 | 1.7-2.2 ns | the gain falls below 10 |
+    | 4 | as 2, pair 62/1.5, 7 tail units | 31.6 | 9.1 ns | 40.7 uA at tt, and still 553 MHz |
+
+    The preamp therefore works as an integrator between equalisations (note 17). What the
+    latch sees is the gain at its clock edge: 21.0 at tt, 16.8 at ss, 19.1 at ff (preamp_ac,
+    row preamp_gain_lclk), with decisions of 1.58, 1.72 and 1.62 ns (comparator). The row
+    preamp_tau stays as written, unmet, in signoff/pending.
+17. **Comparator memory (review R16, R21).** After a 600 mV decision the preamp was still
+    saturated at the next LCLK edge at ss: the trip point moved by 2.69 mV. Speeding the preamp
+    costs about 48 uA (budget 40 uA), and equalising until shortly before LCLK leaves the latch a
+    gain of 1.5-2.8. Fix: an NMOS switch (2/0.15 um) shorts the preamp outputs from the CLK edge
+    that steps the plates until about 12 ns later, when the MSB step is within 1 mV of final;
+    the pulse comes from EQR of the logic through eqgen (RC delay on res_high_po and a MIM
+    capacitor, cleared while EQR is low). comparator_memory reads 0.0007 mV at tt, 0.0004 mV at
+    ss, 0.004 mV at ff, against 0.29 mV.
+18. **SR hold at ff (review R19).** On small inputs at ff both x nodes rose to 0.48-0.62 V before
+    they split, near the set-reset inverters' threshold. Fix: the inverters' NMOS are weak and
+    long (0.42/0.5 um), which lifts their threshold above that common level. The comparator
+    bench prints how far both active-low inputs of the hold are pulled below VDDA at once:
+    0.079 V at tt, ss and ff (row latch_set_reset_exclusive, at most 0.3 V).
 
 ## Benches
 
@@ -164,12 +198,28 @@ Open points of the switch:
 
 ## Offset
 
-15. **Offset sigma 2.62 mV over 30 samples at tt (row: 2 mV; open).** The offset bench with
-    mismatch (`signoff sim signoff/zanrailsar.toml offset --corner tt --samples 30`) read 2.62 mV
-    with the latch pair at 8/0.5 um. Cause, by estimate: the latch pair's 7.7 mV divided by a
-    preamp gain of only 5.7 at common mode 0 V adds about 1.35 mV to the preamp pair's planned
-    1.6 mV and its loads' share. Fix tried: latch pair 16/1 um: 2.44 mV. Still unmet; what remains
-    is the preamp's own pair and loads and its low gain at 0 V (listed in signoff/pending).
+15. **Offset sigma 2.62 mV over 30 samples at tt (row: 2 mV).** The offset bench with mismatch
+    (`signoff sim signoff/zanrailsar.toml offset --corner tt`, 30 samples) read 2.62 mV with the
+    latch pair at 8/0.5 um, and 2.44 mV at 16/1 um. Cause: the preamp's gain of 5.7 at common
+    mode 0 V let the latch's offset through. Fix: the bleed (note 9) and equalisation (note 17)
+    give the latch a gain of 21 at its clock edge: 1.61 mV at common mode 0 V, 1.60 mV at 0.6 V.
+    Which devices carry it was found by a gate offset on each device in turn (tt; preamp devices
+    from the operating point, latch devices by bisection of the trip point), times the kit's
+    sigma for that device:
+
+    | devices | W/L (um) | sensitivity | share a device |
+    |---|---|---|---|
+    | preamp pair | 90/1.5 | 1.00 | 0.94 mV |
+    | preamp bleed sinks | 24/3 | 0.95 | 0.38 mV |
+    | latch pair | 16/1 | 0.048 | 0.13 mV |
+    | latch PMOS cross pair | 2/0.35 | 0.0072 | 0.094 mV |
+    | preamp diode loads | 10/1 | 0.018 | 0.031 mV |
+    | preamp crossed loads | 8.5/1 | 0.015 | 0.028 mV |
+    | latch NMOS cross pair | 1/0.15 | 0.0008 | 0.007 mV |
+
+    The threshold terms add to 1.45 mV; the rest of the 1.61 mV is the kit's other mismatch terms
+    and the spread of a 30-sample estimate (about 13%). The pair carries 84% of the variance and
+    the bleed sinks 13%; the NMOS loads, which carry a tenth of the current, almost nothing.
 
 ## Control logic
 
