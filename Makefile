@@ -1,5 +1,6 @@
 # zanrailsar: build, tests and benches.
-#   make            build everything that is built from source (the control logic as cells)
+#   make            build everything that is built from source (the control logic as cells, and
+#                   compiled for Icarus, which dc8 and wake run through d_cosim)
 #   make dc8        the main job: the converter at typical on the eight DC inputs, printing codes
 #   make test       unit tests, then signoff run on each configuration (what CI runs)
 PDK_ROOT ?= /opt/pdk
@@ -8,7 +9,7 @@ HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC    := build/logic
 
 .PHONY: all logic unit dc8 signoff test clean
-all: logic spice/cdac_array.spice
+all: logic $(LOGIC)/sar_ctrl.vvp spice/cdac_array.spice
 
 logic: $(LOGIC)/sar_ctrl.spice
 
@@ -22,6 +23,10 @@ $(LOGIC)/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys $(LOGIC)/tt.lib
 
 $(LOGIC)/sar_ctrl.spice: $(LOGIC)/sar_ctrl.json rtl/netlist2spice.py
 	$(PYTHON) rtl/netlist2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+
+$(LOGIC)/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $<
 
 # The DAC array is typed out by its generator; the output is committed beside it.
 spice/cdac_array.spice: spice/gen_cdac.py

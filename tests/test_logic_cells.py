@@ -7,6 +7,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build", "logic", "sar_ctrl.spice")
 CONFIG = os.path.join(ROOT, "signoff", "zanrailsar.toml")
+BENCHES = os.path.join(ROOT, "benches")
 
 
 def used_cells(text):
@@ -25,6 +26,17 @@ class LogicCells(unittest.TestCase):
         # built by make; a missing build fails here rather than passing on an empty list
         with open(NETLIST) as f:
             used = used_cells(f.read())
+        with open(CONFIG, "rb") as f:
+            listed = extracted_cells(tomllib.load(f))
+        self.assertEqual(sorted(used - listed), [])
+
+    def test_every_bench_cell_is_listed(self):
+        used = set()
+        for name in sorted(os.listdir(BENCHES)):
+            if name.endswith(".sp"):
+                with open(os.path.join(BENCHES, name)) as f:
+                    used |= set(re.findall(r"^x\S+\s.*\s(sky130_fd_sc_hd__\w+)\s*$", f.read(), re.M))
+        self.assertTrue(used, "no bench instantiates a kit cell")
         with open(CONFIG, "rb") as f:
             listed = extracted_cells(tomllib.load(f))
         self.assertEqual(sorted(used - listed), [])

@@ -236,3 +236,15 @@ Open points of the switch:
 - **Plates back before tracking (review R22).** The plates now return on the last decision's edge,
   one cycle before SAMPLE rises, and tracking takes cycles 0 to 4, so the switch never closes onto
   a plate that is still moving.
+- **The converter benches took 12-29 minutes a corner.** With the logic as kit cells (now their
+  extracted layout), dc8 took 28.8 minutes and wake 19.6 minutes at tt on one thread, most of it
+  in the cells' internal nodes at a 1e-15 C charge tolerance. Fix: dc8 and wake run
+  rtl/sar_ctrl.sv in Icarus through d_cosim, its outputs through bridges with 0.2 ns edges and a
+  kit buffer each into the analog: 4.0 and 2.2 minutes at tt, with the same eight codes and the
+  same wake (1.2193 against 1.2192 us). power and powerdown keep the cells.
+- **The RTL was unknown at the start of those benches.** The flops stayed unknown after t = 0 and
+  PD read 0 in place of its reset level of 1 (a deck of the bridges and d_cosim alone, tt). Cause:
+  EN is low from t = 0, so the RTL sees no falling EN edge; its flops are first reset at the first
+  CLK edge (31 ns), and EQR, behind the falling-edge flop, at the first falling edge. Fix: the
+  output bridges send unknown as 0, the reset level of every line but PD; PD low for the first
+  32 ns falls while EN holds the bias, and so the preamp tail, at zero current.
