@@ -1,15 +1,17 @@
 # zanrailsar: build, tests and benches.
-#   make            build everything that is built from source (the control logic as cells, and
-#                   compiled for Icarus, which dc8 and wake run through d_cosim)
+#   make            build everything that is built from source: the control logic as cells and
+#                   compiled for Icarus (dc8 and wake run it through d_cosim), the drawn comparator
 #   make dc8        the main job: the converter at typical on the eight DC inputs, printing codes
 #   make test       unit tests, then signoff run on each configuration (what CI runs)
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC    := build/logic
+LAYOUT   := build/layout
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic unit dc8 signoff test clean
-all: logic $(LOGIC)/sar_ctrl.vvp spice/cdac_array.spice
+.PHONY: all logic layout layout-png unit dc8 signoff test clean
+all: logic $(LOGIC)/sar_ctrl.vvp spice/cdac_array.spice layout
 
 logic: $(LOGIC)/sar_ctrl.spice
 
@@ -31,6 +33,27 @@ $(LOGIC)/sar_ctrl.vvp: rtl/sar_ctrl.sv
 # The DAC array is typed out by its generator; the output is committed beside it.
 spice/cdac_array.spice: spice/gen_cdac.py
 	$(PYTHON) spice/gen_cdac.py > $@
+
+# The comparator's preamp and latch: placement from the netlist, then Magic draws and routes.
+layout: $(LAYOUT)/preamp.gds $(LAYOUT)/latch.gds
+.SECONDARY: $(LAYOUT)/preamp.place.tcl $(LAYOUT)/latch.place.tcl
+
+$(LAYOUT)/%.place.tcl: spice/%.spice layout/place.py
+	mkdir -p $(LAYOUT)
+	$(PYTHON) layout/place.py $< -o $@
+
+# Magic exits 0 after a script error, so the GDS is removed first and must exist after.
+$(LAYOUT)/%.gds: $(LAYOUT)/%.place.tcl layout/draw_comparator.tcl
+	rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_comparator.tcl \
+		< /dev/null > $(LAYOUT)/$*.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT)/$*.log; exit 1; }
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(LAYOUT)/preamp.gds $(LAYOUT)/latch.gds layout/snapshot.py
+	mkdir -p doc
+	klayout -zz -r layout/snapshot.py -rd out=$@
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -248,3 +248,52 @@ Open points of the switch:
   CLK edge (31 ns), and EQR, behind the falling-edge flop, at the first falling edge. Fix: the
   output bridges send unknown as 0, the reset level of every line but PD; PD low for the first
   32 ns falls while EN holds the bias, and so the preamp tail, at zero current.
+
+## Comparator layout
+
+The preamp and the latch are drawn by `make layout`. `layout/place.py` reads each cell's netlist,
+finds the pairs and mirrors, and places them common-centroid (the preamp pair in ABBA rows, each
+mirror's reference between its outputs); it shares diffusion where every neighbour's net agrees and
+merges wells otherwise. `layout/draw_comparator.tcl` draws every unit with the kit's Magic generator
+and routes by rules for this cell alone: metal1 stubs to metal2 tracks beside each row, metal3
+spines for nets on more than one track, the two nets of each couple (x1/x2, a1/a2, q/qb and so on)
+side by side at mirrored places.
+
+| cell | device area unmerged | merged | drawn |
+|---|---|---|---|
+| preamp | 1713.5 um2 | 762.9 um2 (0.45) | 3405.8 um2, 39.4 x 84.6 um |
+| latch | 418.2 um2 | 114.9 um2 (0.27) | 2000.1 um2, 27.4 x 71.2 um |
+
+Merging halves the device area or better, as in the seed paper's Table 2, but the tracks and
+spines more than undo it: the comparator is 0.0054 mm2 against the plan's 0.002 mm2.
+
+- **Every gate open in LVS.** `signoff extract signoff/comparator.toml preamp` found 58 nets
+  against 10. The generator centres its cell on the bounding box, not on the gate, so with only a
+  top poly contact the gate sits 0.155-0.18 um below the origin and the stubs stopped short. The
+  gate centre is now measured from each generated cell.
+- **The extracted comparator always answered OUTP.** x1 had 7.0 fF to lclkb against 0.3 fF on
+  x2, from neighbouring tracks and spines (comparator bench, tt). Matched nets now run between
+  two bulk tracks, and a net without a partner that crosses one spine of a couple is extended
+  across the other: lclkb reaches x1 and x2 with 0.378 and 0.377 fF.
+- **Wrong decisions at ff, common mode 0 V.** A run with the schematic preamp and the extracted
+  latch failed, the reverse passed: x1 and x2 differed by 0.9 fF. The single devices are placed
+  mirror-symmetric about the centre pair, and the two nets of a couple get tracks and spines of
+  one length.
+- **Decision time four times the schematic's.** 6.60 ns at tt, 8.33 ns at ss against 1.58 and
+  1.72 ns: the latch carried 544 fF of wiring, every multi-row net having its spine at the cell
+  edge and the SR hold lying beyond the pair rows. The inner nets of each couple now have spines
+  over the devices near their pins and the SR hold sits in the flat row: 4.23 ns at tt, 5.07 ns
+  at ss, 3.83 ns at ff, 349 fF (`signoff run signoff/comparator.toml`). Every stage carries part
+  of what is left (runs with one group of nets' wiring removed), so no single net closes it.
+- **The preamp outputs differed by 1.3 fF.** A mirrored piece mirrors a unit with an odd finger
+  count but not one with an even count, so one diode load had two drain contacts and the other
+  one. Even-finger units now keep their orientation: 76.61 and 76.84 fF.
+- **Magic hung on the latch.** A floating-point test in the spine-spacing loop never became
+  false; it now allows 0.001 um. With a 2.6 um spine pitch the outer spines landed on the edge
+  spines (LVS); the pitch is 2.0 um and the script stops if a spine would leave the row.
+
+Extracted against schematic, tt unless named (extracted runs through `[[cell]]` layout entries):
+offset sigma over 30 samples 1.34 mV against 1.61 mV (mean -0.26 mV, and +0.024 mV with no
+mismatch); comparator_memory 0.011 mV at tt and 0.009 mV at ss. The layout adds no measurable
+offset; the lower sigma lies within the spread of a 30-sample estimate. Not done: dummy fingers at
+the ends of the pair rows.
