@@ -76,6 +76,6 @@ xmgd n1 sb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.
 xmgh n1 bstb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWITCH
-* Bulk at VSS. L = 0.25 um for leakage at ff, 105 C (design note 2); drain on OUT.
+* Bulk at VSS. L = 0.25 um for leakage at ff, 105 C (design notes, sampling switch); drain on OUT.
 xms OUT g IN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends tgate

@@ -5,54 +5,54 @@ Each note: what failed, its cause, its fix. Figures name the bench and corner th
 
 ## Sampling switch (tgate)
 
-1. **pfet_01v8_lvt at L = 0.15 um does not simulate.** ngspice finds no model bin: the kit's
-   least length for pfet_01v8_lvt is 0.35 um. The switch PMOS is drawn at 0.35 um, which costs
-   gate and junction on the top plate for the same conductance.
-2. **Hot leakage of the switch NMOS (second review of the plan, case 1).** With the NMOS at
-   L = 0.15 um, tgate_leak at ff (105 C) read 17.8 nA from a 1.2 V input into a top plate at 0 V,
-   against the 5 nA that 1/8 LSB of droop in 700 ns on 12.3 pF allows (1 mV over a conversion,
-   a distortion since only the side with the high input leaks). Cause: short-channel leakage of
-   the lvt device with its gate at VSS. Fix: L = 0.25 um (W kept): 1.9 nA at ff; 0.35 and
-   0.5 um gave no further gain (2.4 and 2.2 nA; the remainder was not split between junction and
-   PMOS leakage). The project
-   row switch_leakage holds it at ff.
-3. **On-resistance spread at ss.** A plain lvt transmission gate with W = 32/240 um read a tau
-   spread of 0.29 ns at tt but 0.99 ns at ss (tgate_ron), against 0.4 ns: at -40 C and 1.7 V both
-   devices are weak near 0.8 V. Widening moved the hump but not its ratio, and added Cp. Its
-   held transfer also bent with the signal (review R17). Fix: a bootstrapped nfet_01v8_lvt
-   20/0.25 um with a 0.6 pF MIM capacitor, charged to VDDA whenever SAMPLE is low (power-down
-   included, so the first track after EN starts charged): tau spread 0.13 ns at ss, 0.14 ns at
-   tt (tgate_ron).
-4. **Gate stress at track start (review R22).** A boosted gate that rises while the top plate is
-   still at its previous sample puts up to 3 V across the oxide. Fix: the logic returns the plates
-   a cycle before tracking, and each track starts on a small plain transmission gate; the boost
-   follows after four long-channel inverters (about 10 ns at ff), and the plain gate is off again
-   before the hold edge, so its injection never reaches the plate.
-5. **Boost delay far too long.** The first delay chain (L = 4/8 um, 2x2 um MOS loads) held the
-   boost back 80 ns at tt, a quarter of the track (development run of tgate_stress, tt). Fix:
-   L = 2/4 um and 1x1 um loads: the first track after a hold settles to 0.14 mV in 28 ns at tt and
-   32 ns at ss (tgate_ron, row switch_track_settle).
-6. **Gate floated negative before the boost.** With only the hold-edge pull-down on g, g floated
-   during the plain-gate phase and the plate's swing pulled it to -0.17 V (development run of
-   tgate_stress, tt). Fix: a second pull-down (xmgh, gate bstb) holds g at VSS until the boost.
-7. **x followed cb below ground at the hold edge.** With a 0.42/1 um pull-up on x, x and cb fell
-   to about -0.5 V after the hold edge, xmg stayed on and g sat at 0.1-0.16 V for tens of ns
-   (development run of hold_step, tt, 10 ps steps). Fix: x pull-up pfet_01v8_lvt 1/0.35 um,
-   kick 2/0.15 um, xmg 2 um, xmib 0.5 um: g reaches 0 V within about 0.3 ns.
-8. **Power-down current of the switch pair 0.334 uA at ff (share 0.3 uA).** Cause (operating
-   point at ff, device currents): 169 nA a switch through xmg, a pfet_01v8 with Vsg = 0 from ct
-   into g. Fix: xmg as pfet_01v8_hvt: 0.0023 uA for the pair (tgate_leak, ff).
-9. **A model bin that stops ngspice at ff.** nfet_01v8 with 3 um fingers at L = 0.15 um stops a
-   run without ng_nomodcheck at ff, 105 C ("u0 at current temperature is not positive"); signoff
-   sets ng_nomodcheck, so its run would go on with that device's mobility negative. Fix: 2 um
-   fingers. No other 3 um finger of nfet_01v8 at L = 0.15 um is used in the project.
-10. **Stress at the kick (review R22).** tgate_stress at ff read 2.35 V, bst 2.34 V above cb.
-    Cause: cb was released two fast inverters after bst rose, while g was still drawing its charge
-    from ct; the capacitor took cb down with ct, to -0.45 V (waveforms of the ff run). Fix: the
-    edge of bstd that releases cb is delayed about 1 ns at ff by a slow PMOS (0.42/2 um) with a MOS
-    load, and the cb pull-down is 4 um, so cb stays within 0.12 V of VSS until g is up: 1.89 V at
-    tt, 1.93 V at ss, 1.94 V at ff (tgate_stress). The bench's list of device pairs had cb against
-    bstb, which no device joins once the pull-down moved to bstd; it now holds cb against bstd.
+- **pfet_01v8_lvt at L = 0.15 um does not simulate.** ngspice finds no model bin: the kit's
+  least length for pfet_01v8_lvt is 0.35 um. The switch PMOS is drawn at 0.35 um, which costs
+  gate and junction on the top plate for the same conductance.
+- **Hot leakage of the switch NMOS (second review of the plan, case 1).** With the NMOS at
+  L = 0.15 um, tgate_leak at ff (105 C) read 17.8 nA from a 1.2 V input into a top plate at 0 V,
+  against the 5 nA that 1/8 LSB of droop in 700 ns on 12.3 pF allows (1 mV over a conversion,
+  a distortion since only the side with the high input leaks). Cause: short-channel leakage of
+  the lvt device with its gate at VSS. Fix: L = 0.25 um (W kept): 1.9 nA at ff; 0.35 and
+  0.5 um gave no further gain (2.4 and 2.2 nA; the remainder was not split between junction and
+  PMOS leakage). The project
+  row switch_leakage holds it at ff.
+- **On-resistance spread at ss.** A plain lvt transmission gate with W = 32/240 um read a tau
+  spread of 0.29 ns at tt but 0.99 ns at ss (tgate_ron), against 0.4 ns: at -40 C and 1.7 V both
+  devices are weak near 0.8 V. Widening moved the hump but not its ratio, and added Cp. Its
+  held transfer also bent with the signal (review R17). Fix: a bootstrapped nfet_01v8_lvt
+  20/0.25 um with a 0.6 pF MIM capacitor, charged to VDDA whenever SAMPLE is low (power-down
+  included, so the first track after EN starts charged): tau spread 0.13 ns at ss, 0.14 ns at
+  tt (tgate_ron).
+- **Gate stress at track start (review R22).** A boosted gate that rises while the top plate is
+  still at its previous sample puts up to 3 V across the oxide. Fix: the logic returns the plates
+  a cycle before tracking, and each track starts on a small plain transmission gate; the boost
+  follows after four long-channel inverters (about 10 ns at ff), and the plain gate is off again
+  before the hold edge, so its injection never reaches the plate.
+- **Boost delay far too long.** The first delay chain (L = 4/8 um, 2x2 um MOS loads) held the
+  boost back 80 ns at tt, a quarter of the track (development run of tgate_stress, tt). Fix:
+  L = 2/4 um and 1x1 um loads: the first track after a hold settles to 0.14 mV in 28 ns at tt and
+  32 ns at ss (tgate_ron, row switch_track_settle).
+- **Gate floated negative before the boost.** With only the hold-edge pull-down on g, g floated
+  during the plain-gate phase and the plate's swing pulled it to -0.17 V (development run of
+  tgate_stress, tt). Fix: a second pull-down (xmgh, gate bstb) holds g at VSS until the boost.
+- **x followed cb below ground at the hold edge.** With a 0.42/1 um pull-up on x, x and cb fell
+  to about -0.5 V after the hold edge, xmg stayed on and g sat at 0.1-0.16 V for tens of ns
+  (development run of hold_step, tt, 10 ps steps). Fix: x pull-up pfet_01v8_lvt 1/0.35 um,
+  kick 2/0.15 um, xmg 2 um, xmib 0.5 um: g reaches 0 V within about 0.3 ns.
+- **Power-down current of the switch pair 0.334 uA at ff (share 0.3 uA).** Cause (operating
+  point at ff, device currents): 169 nA a switch through xmg, a pfet_01v8 with Vsg = 0 from ct
+  into g. Fix: xmg as pfet_01v8_hvt: 0.0023 uA for the pair (tgate_leak, ff).
+- **A model bin that stops ngspice at ff.** nfet_01v8 with 3 um fingers at L = 0.15 um stops a
+  run without ng_nomodcheck at ff, 105 C ("u0 at current temperature is not positive"); signoff
+  sets ng_nomodcheck, so its run would go on with that device's mobility negative. Fix: 2 um
+  fingers. No other 3 um finger of nfet_01v8 at L = 0.15 um is used in the project.
+- **Stress at the kick (review R22).** tgate_stress at ff read 2.35 V, bst 2.34 V above cb.
+  Cause: cb was released two fast inverters after bst rose, while g was still drawing its charge
+  from ct; the capacitor took cb down with ct, to -0.45 V (waveforms of the ff run). Fix: the
+  edge of bstd that releases cb is delayed about 1 ns at ff by a slow PMOS (0.42/2 um) with a MOS
+  load, and the cb pull-down is 4 um, so cb stays within 0.12 V of VSS until g is up: 1.89 V at
+  tt, 1.93 V at ss, 1.94 V at ff (tgate_stress). The bench's list of device pairs had cb against
+  bstb, which no device joins once the pull-down moved to bstd; it now holds cb against bstd.
 
 Open points of the switch:
 
@@ -67,159 +67,159 @@ Open points of the switch:
 
 ## DAC and drivers
 
-4. **Drivers too slow at ss.** The first sizing gave equal NMOS and PMOS conductance; dac_settle
-   read 14.5 ns for B8 at ss. Cause: monotonic switching only ever moves a group from VREF to
-   VSS during conversion, so the NMOS alone sets the speed, and it was the smaller device.
-   Fix: NMOS of B8 16 um (was 4 um), halving down the groups: 12.7 ns at ss, 9.7 ns at tt
-   (the rest is the 50 ohm reference and the array's own coupling).
-5. **Full scale (second review of the plan, case 2).** With all bottom plates at VREF while
-   tracking, full scale is VREF * Cs / (Cs + Cp): with Cp of 11 units (0.25 pF, read from the
-   MSB step in the converter at tt, 587 mV for 256 units) it is 1.175 V, inside the required
-   +-1.2 V. (That Cp was read in a development run of the converter at tt, +0.3 V input, whose
-   deck is not kept.) Fix: group B4 (16 units) tracks the input while sampling and goes to VREF after hold;
-   full scale VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V at that Cp. B4 + B3 (24 units) was the
-   first choice; with the measured Cp it would give 1.23 V, a larger gain error, so B4 alone
-   is kept. The dc8 inputs at +-1.18 V hold it: a clipping converter misses function_tt there.
+- **Drivers too slow at ss.** The first sizing gave equal NMOS and PMOS conductance; dac_settle
+  read 14.5 ns for B8 at ss. Cause: monotonic switching only ever moves a group from VREF to
+  VSS during conversion, so the NMOS alone sets the speed, and it was the smaller device.
+  Fix: NMOS of B8 16 um (was 4 um), halving down the groups: 12.7 ns at ss, 9.7 ns at tt
+  (the rest is the 50 ohm reference and the array's own coupling).
+- **Full scale (second review of the plan, case 2).** With all bottom plates at VREF while
+  tracking, full scale is VREF * Cs / (Cs + Cp): with Cp of 11 units (0.25 pF, read from the
+  MSB step in the converter at tt, 587 mV for 256 units) it is 1.175 V, inside the required
+  +-1.2 V. (That Cp was read in a development run of the converter at tt, +0.3 V input, whose
+  deck is not kept.) Fix: group B4 (16 units) tracks the input while sampling and goes to VREF after hold;
+  full scale VREF * Cs / (Cs + Cp - 16 Cu), about 1.21 V at that Cp. B4 + B3 (24 units) was the
+  first choice; with the measured Cp it would give 1.23 V, a larger gain error, so B4 alone
+  is kept. The dc8 inputs at +-1.18 V hold it: a clipping converter misses function_tt there.
 
-6. **Reference bounce at the MSB step (review R20, R23).** At the MSB step of a Vd = 0 conversion
-   at tt the held groups' bottom plates dipped from 1.2 V to 0.24 V for about 3 ns, since VREF
-   behind its 50 ohm had no decoupling. A large decoupling is no cure: the step draws about
-   3.6 pC, and what is left on VREF 25 ns later (50 ohm times Cdec is a pole of its own) reaches
-   the comparator through the held groups; by estimate 130 pF to 5.6 nF leaves more than 1/8 LSB.
-   Fix: 12 pF a side (16 nfet_01v8 10/9 um MOS capacitors on each driver, 24 pF on VREF in all),
-   a 1.2 ns pole: VREF stays above 1.131 V at tt and 1.141 V at ss, and B8 settles to 1/8 LSB
-   in 10.7 ns at tt, 14.0 ns at ss from the CLK edge (dac_settle).
-7. **B4 floated at track start (review R20).** B4 went to 2.1 V for 0.13 ns when tracking began
-   after a large input, because its driver let go of VREF before the tracking switch closed (the
-   PMOS bulk is at VREF). Fix: a make-before-break handover from two delayed copies of SAMPLE:
-   the tracking switch closes on SAMPLE or its first delay, and the driver goes to high impedance
-   only between the first and second delay. dac_settle reads B4 between -0.004 V and 1.200 V at
-   ss.
-8. **dac_settle was timed from an ideal D edge.** The plan counts the DAC from the CLK edge
-   through the logic's flip-flops. Fix: the bench drives SAMPLE and D8..D0 from dfrtp_1 flip-flops
-   of the kit on CLK, and times every step from the CLK edge (the whole logic in the loop took
-   9 minutes a run for the same figure).
+- **Reference bounce at the MSB step (review R20, R23).** At the MSB step of a Vd = 0 conversion
+  at tt the held groups' bottom plates dipped from 1.2 V to 0.24 V for about 3 ns, since VREF
+  behind its 50 ohm had no decoupling. A large decoupling is no cure: the step draws about
+  3.6 pC, and what is left on VREF 25 ns later (50 ohm times Cdec is a pole of its own) reaches
+  the comparator through the held groups; by estimate 130 pF to 5.6 nF leaves more than 1/8 LSB.
+  Fix: 12 pF a side (16 nfet_01v8 10/9 um MOS capacitors on each driver, 24 pF on VREF in all),
+  a 1.2 ns pole: VREF stays above 1.131 V at tt and 1.141 V at ss, and B8 settles to 1/8 LSB
+  in 10.7 ns at tt, 14.0 ns at ss from the CLK edge (dac_settle).
+- **B4 floated at track start (review R20).** B4 went to 2.1 V for 0.13 ns when tracking began
+  after a large input, because its driver let go of VREF before the tracking switch closed (the
+  PMOS bulk is at VREF). Fix: a make-before-break handover from two delayed copies of SAMPLE:
+  the tracking switch closes on SAMPLE or its first delay, and the driver goes to high impedance
+  only between the first and second delay. dac_settle reads B4 between -0.004 V and 1.200 V at
+  ss.
+- **dac_settle was timed from an ideal D edge.** The plan counts the DAC from the CLK edge
+  through the logic's flip-flops. Fix: the bench drives SAMPLE and D8..D0 from dfrtp_1 flip-flops
+  of the kit on CLK, and times every step from the CLK edge (the whole logic in the loop took
+  9 minutes a run for the same figure).
 
 ## Bias
 
-6. **Start-up never let go.** The start-up sense node sat at 0.62 V in steady state: its pull-up
-   (0.42/8 um PMOS) nearly matched the pull-down (a 2/1 um copy of the loop current), so the
-   start-up device kept feeding the loop and the current crept for microseconds. Fix: pull-up
-   0.42/20 um, sense 4/1 um: the node sits at 15 mV, and bias_start settles in 60 ns at tt,
-   76 ns at ss, 49 ns at ff.
-7. **A settle time of 717 ns from a current that had settled in 60 ns.** The trapezoidal
-   integrator rang on the bias line's capacitors, and the 2% band was crossed by that ringing
-   late in the run. Fix: the benches integrate with gear.
-8. **Loop gain read -0.24 dB.** The bias_loop bench closed the loop for DC with 1 kH, which is
-   6 kohm at 1 Hz against a node of about 20 kohm: the loop was not open. With 1 GH the loop
-   reads -6.7 dB at every corner, near the 1 / (1 + gm R) of the beta multiplier.
+- **Start-up never let go.** The start-up sense node sat at 0.62 V in steady state: its pull-up
+  (0.42/8 um PMOS) nearly matched the pull-down (a 2/1 um copy of the loop current), so the
+  start-up device kept feeding the loop and the current crept for microseconds. Fix: pull-up
+  0.42/20 um, sense 4/1 um: the node sits at 15 mV, and bias_start settles in 60 ns at tt,
+  76 ns at ss, 49 ns at ff.
+- **A settle time of 717 ns from a current that had settled in 60 ns.** The trapezoidal
+  integrator rang on the bias line's capacitors, and the 2% band was crossed by that ringing
+  late in the run. Fix: the benches integrate with gear.
+- **Loop gain read -0.24 dB.** The bias_loop bench closed the loop for DC with 1 kH, which is
+  6 kohm at 1 Hz against a node of about 20 kohm: the loop was not open. With 1 GH the loop
+  reads -6.7 dB at every corner, near the 1 / (1 + gm R) of the beta multiplier.
 
 ## Preamp and latch
 
-9. **No gain at input common mode 0 V.** With the pair at 180/0.5 um, preamp_ac read a gain of
-   1.9 at 0 V (tt): the pair's source sat at 0.60 V and the outputs at 0.53 V, so the pair was in
-   triode. Fix: the same area as 90/1 um (higher Vsg, half the drain junction and overlap):
-   gain 4.7 at 0 V (ratio 0.8), and 5.7 at 0 V at tt with crossed-mirror ratio 0.85, but 1.6 at
-   ff, where the pair's |Vt| is lowest hot and leaves it little drain room (review R18). Fix: a
-   bleed of three tail units into each output (nfet_01v8 24/3 um) takes nine tenths of the pair
-   current, so the NMOS loads carry a tenth, their Vgs stays low and the outputs sit low enough
-   for the pair at common mode 0 V; the pair is 90/1.5 um lvt for more Vsg. The least gain over
-   0-0.65 V is now 43.5 at tt, 50.6 at ss, 26.6 at ff (preamp_ac).
-10. **Preamp current read 89 uA.** The latch's SR hold took its symmetric, metastable operating
-    point in .op, and its output buffers conducted. Fix: the AC bench sets the hold's nodes; the
-    preamp itself draws 31 uA at tt.
-11. **A wrong decision inside the converter.** In the first converter run (tt, +0.3 V input) the
-    comparator decided a 0.49 mV residue the wrong way, though the same inputs replayed into the
-    comparator alone decided right. Cause: the latch's PMOS pair ran at a high overdrive (its
-    tail 4/0.35 um fully on), so a 3 mV input to the latch built only 8 mV between x1 and x2 by the
-    regeneration threshold, within reach of the kickback's asymmetry. Fix: tail 0.5/0.35 um:
-    28 mV in the same replay; decision time 1.0 ns at tt, 1.4 ns at ss (1.46 and 1.94 ns after
-    the larger pair of note 15).
+- **No gain at input common mode 0 V.** With the pair at 180/0.5 um, preamp_ac read a gain of
+  1.9 at 0 V (tt): the pair's source sat at 0.60 V and the outputs at 0.53 V, so the pair was in
+  triode. Fix: the same area as 90/1 um (higher Vsg, half the drain junction and overlap):
+  gain 4.7 at 0 V (ratio 0.8), and 5.7 at 0 V at tt with crossed-mirror ratio 0.85, but 1.6 at
+  ff, where the pair's |Vt| is lowest hot and leaves it little drain room (review R18). Fix: a
+  bleed of three tail units into each output (nfet_01v8 24/3 um) takes nine tenths of the pair
+  current, so the NMOS loads carry a tenth, their Vgs stays low and the outputs sit low enough
+  for the pair at common mode 0 V; the pair is 90/1.5 um lvt for more Vsg. The least gain over
+  0-0.65 V is now 43.5 at tt, 50.6 at ss, 26.6 at ff (preamp_ac).
+- **Preamp current read 89 uA.** The latch's SR hold took its symmetric, metastable operating
+  point in .op, and its output buffers conducted. Fix: the AC bench sets the hold's nodes; the
+  preamp itself draws 31 uA at tt.
+- **A wrong decision inside the converter.** In the first converter run (tt, +0.3 V input) the
+  comparator decided a 0.49 mV residue the wrong way, though the same inputs replayed into the
+  comparator alone decided right. Cause: the latch's PMOS pair ran at a high overdrive (its
+  tail 4/0.35 um fully on), so a 3 mV input to the latch built only 8 mV between x1 and x2 by the
+  regeneration threshold, within reach of the kickback's asymmetry. Fix: tail 0.5/0.35 um:
+  28 mV in the same replay; decision time 1.0 ns at tt, 1.4 ns at ss (1.46 and 1.94 ns after
+  the larger latch pair of the offset notes).
 
-16. **Preamp time constant (preamp_tau, unmet).** preamp_ac at ss reads 46.5 ns against 2.5 ns.
-    Gain and time constant are set by the same output conductance, so their product is
-    gm / Cout: a gain of 10 in 2.5 ns needs 637 MHz at ss, where the pair gives 0.195 mS at
-    9.6 uA a side, so each output could carry at most 49 fF. The outputs carry the load mirrors'
-    gates, the latch pair and the pair's own overlap and junctions: 170-200 MHz. Four resizings
-    in an exploration copy of preamp_ac (within 5% of the bench at ss):
+- **Preamp time constant (preamp_tau, unmet).** preamp_ac at ss reads 46.5 ns against 2.5 ns.
+  Gain and time constant are set by the same output conductance, so their product is
+  gm / Cout: a gain of 10 in 2.5 ns needs 637 MHz at ss, where the pair gives 0.195 mS at
+  9.6 uA a side, so each output could carry at most 49 fF. The outputs carry the load mirrors'
+  gates, the latch pair and the pair's own overlap and junctions: 170-200 MHz. Four resizings
+  in an exploration copy of preamp_ac (within 5% of the bench at ss):
 
-    | attempt | change | gain at ss | tau at ss | why it falls short |
-    |---|---|---|---|---|
-    | 1 | load mirrors 2/1 and 1.7/1 | 53-61 | 24-29 ns | the rest of the capacitance stays |
-    | 2 | as 1, latch pair 2/0.5 | 53-61 | 18-22 ns | 3.4 ns at a gain of 10; latch offset share about 0.7 mV (estimate) |
-    | 3 | as 2, bleed sinks 8/1 | 5.0-7.1 | 1.7-2.2 ns | the gain falls below 10 |
-    | 4 | as 2, pair 62/1.5, 7 tail units | 31.6 | 9.1 ns | 40.7 uA at tt, and still 553 MHz |
+  | attempt | change | gain at ss | tau at ss | why it falls short |
+  |---|---|---|---|---|
+  | 1 | load mirrors 2/1 and 1.7/1 | 53-61 | 24-29 ns | the rest of the capacitance stays |
+  | 2 | as 1, latch pair 2/0.5 | 53-61 | 18-22 ns | 3.4 ns at a gain of 10; latch offset share about 0.7 mV (estimate) |
+  | 3 | as 2, bleed sinks 8/1 | 5.0-7.1 | 1.7-2.2 ns | the gain falls below 10 |
+  | 4 | as 2, pair 62/1.5, 7 tail units | 31.6 | 9.1 ns | 40.7 uA at tt, and still 553 MHz |
 
-    The preamp therefore works as an integrator between equalisations (note 17). What the
-    latch sees is the gain at its clock edge: 21.0 at tt, 16.8 at ss, 19.1 at ff (preamp_ac,
-    row preamp_gain_lclk), with decisions of 1.58, 1.72 and 1.62 ns (comparator). The row
-    preamp_tau stays as written, unmet, in signoff/pending.
-17. **Comparator memory (review R16, R21).** After a 600 mV decision the preamp was still
-    saturated at the next LCLK edge at ss: the trip point moved by 2.69 mV. Speeding the preamp
-    costs about 48 uA (budget 40 uA), and equalising until shortly before LCLK leaves the latch a
-    gain of 1.5-2.8. Fix: an NMOS switch (2/0.15 um) shorts the preamp outputs from the CLK edge
-    that steps the plates until about 12 ns later, when the MSB step is within 1 mV of final;
-    the pulse comes from EQR of the logic through eqgen (RC delay on res_high_po and a MIM
-    capacitor, cleared while EQR is low). comparator_memory reads 0.0007 mV at tt, 0.0004 mV at
-    ss, 0.004 mV at ff, against 0.29 mV.
-18. **SR hold at ff (review R19).** On small inputs at ff both x nodes rose to 0.48-0.62 V before
-    they split, near the set-reset inverters' threshold. Fix: the inverters' NMOS are weak and
-    long (0.42/0.5 um), which lifts their threshold above that common level. The comparator
-    bench prints how far both active-low inputs of the hold are pulled below VDDA at once:
-    0.079 V at tt, ss and ff (row latch_set_reset_exclusive, at most 0.3 V).
+  The preamp therefore works as an integrator between equalisations (next note). What the
+  latch sees is the gain at its clock edge: 21.0 at tt, 16.8 at ss, 19.1 at ff (preamp_ac,
+  row preamp_gain_lclk), with decisions of 1.58, 1.72 and 1.62 ns (comparator). The row
+  preamp_tau stays as written, unmet, in signoff/pending.
+- **Comparator memory (review R16, R21).** After a 600 mV decision the preamp was still
+  saturated at the next LCLK edge at ss: the trip point moved by 2.69 mV. Speeding the preamp
+  costs about 48 uA (budget 40 uA), and equalising until shortly before LCLK leaves the latch a
+  gain of 1.5-2.8. Fix: an NMOS switch (2/0.15 um) shorts the preamp outputs from the CLK edge
+  that steps the plates until about 12 ns later, when the MSB step is within 1 mV of final;
+  the pulse comes from EQR of the logic through eqgen (RC delay on res_high_po and a MIM
+  capacitor, cleared while EQR is low). comparator_memory reads 0.0007 mV at tt, 0.0004 mV at
+  ss, 0.004 mV at ff, against 0.29 mV.
+- **SR hold at ff (review R19).** On small inputs at ff both x nodes rose to 0.48-0.62 V before
+  they split, near the set-reset inverters' threshold. Fix: the inverters' NMOS are weak and
+  long (0.42/0.5 um), which lifts their threshold above that common level. The comparator
+  bench prints how far both active-low inputs of the hold are pulled below VDDA at once:
+  0.079 V at tt, ss and ff (row latch_set_reset_exclusive, at most 0.3 V).
 
 ## Benches
 
-12. **The offset search lost its bracket.** ngspice opens a new plot for each tran, and a vector
-    made in one plot is not found from the next, so the search's bounds vanished after the first
-    trial. Fix: values kept across trials are string variables.
+- **The offset search lost its bracket.** ngspice opens a new plot for each tran, and a vector
+  made in one plot is not found from the next, so the search's bounds vanished after the first
+  trial. Fix: values kept across trials are string variables.
 
 ## Power-down
 
-13. **7.5 uA on VDDA in power-down at ff (row: 5 uA).** The powerdown bench (ff, 105 C) read
-    7.47 uA. Cause, found block by block with each block's power-down inputs: the gate-logic
-    PMOS of the blocks (switch gate inverters, driver buffers, the latch's hold and buffers) were
-    pfet_01v8 at L = 0.15 um, which leaks 92 nA/um with its gate at its source at ff, 105 C; and
-    the latch's lvt tail, off with its gate at VDDA, leaked 0.3 uA (pfet_01v8_lvt at L = 0.35 um:
-    642 nA/um). Fix: those PMOS are pfet_01v8_hvt (0.25 nA/um), as in the kit's logic cells, and
-    the latch tail is a pfet_01v8 1/0.35 um. The blocks alone then draw about 8 nA at ff.
+- **7.5 uA on VDDA in power-down at ff (row: 5 uA).** The powerdown bench (ff, 105 C) read
+  7.47 uA. Cause, found block by block with each block's power-down inputs: the gate-logic
+  PMOS of the blocks (switch gate inverters, driver buffers, the latch's hold and buffers) were
+  pfet_01v8 at L = 0.15 um, which leaks 92 nA/um with its gate at its source at ff, 105 C; and
+  the latch's lvt tail, off with its gate at VDDA, leaked 0.3 uA (pfet_01v8_lvt at L = 0.35 um:
+  642 nA/um). Fix: those PMOS are pfet_01v8_hvt (0.25 nA/um), as in the kit's logic cells, and
+  the latch tail is a pfet_01v8 1/0.35 um. The blocks alone then draw about 8 nA at ff.
 
 ## The converter in ngspice
 
-14. **No code at ss and ff.** The first converter runs at ss and ff printed no DRDY. At ss the
-    power-down flip-flop (dfstp_1, D tied low) never cleared and the synchroniser never
-    released the logic; at ff the cycle counter took an eleventh decision. The logic alone did
-    the same, and each cell alone worked; the outcome changed with the time step (right at a
-    0.2 ns maximum step, wrong at 1 ns, wrong another way with trapezoidal integration). Cause:
-    ngspice's default charge tolerance for step control, 1e-14 C, is more than the whole charge
-    of a logic cell's internal node (a few fF at 1.8 V), so the step control never looked at
-    those nodes. Fix: the converter benches set chgtol = 1e-15 C: the logic alone is then right
-    at ss, tt and ff, with the same timing as at a 0.2 ns step. The cost is run time.
+- **No code at ss and ff.** The first converter runs at ss and ff printed no DRDY. At ss the
+  power-down flip-flop (dfstp_1, D tied low) never cleared and the synchroniser never
+  released the logic; at ff the cycle counter took an eleventh decision. The logic alone did
+  the same, and each cell alone worked; the outcome changed with the time step (right at a
+  0.2 ns maximum step, wrong at 1 ns, wrong another way with trapezoidal integration). Cause:
+  ngspice's default charge tolerance for step control, 1e-14 C, is more than the whole charge
+  of a logic cell's internal node (a few fF at 1.8 V), so the step control never looked at
+  those nodes. Fix: the converter benches set chgtol = 1e-15 C: the logic alone is then right
+  at ss, tt and ff, with the same timing as at a 0.2 ns step. The cost is run time.
 
 ## Offset
 
-15. **Offset sigma 2.62 mV over 30 samples at tt (row: 2 mV).** The offset bench with mismatch
-    (`signoff sim signoff/zanrailsar.toml offset --corner tt`, 30 samples) read 2.62 mV with the
-    latch pair at 8/0.5 um, and 2.44 mV at 16/1 um. Cause: the preamp's gain of 5.7 at common
-    mode 0 V let the latch's offset through. Fix: the bleed (note 9) and equalisation (note 17)
-    give the latch a gain of 21 at its clock edge: 1.61 mV at common mode 0 V, 1.60 mV at 0.6 V.
-    Which devices carry it was found by a gate offset on each device in turn (tt; preamp devices
-    from the operating point, latch devices by bisection of the trip point), times the kit's
-    sigma for that device:
+- **Offset sigma 2.62 mV over 30 samples at tt (row: 2 mV).** The offset bench with mismatch
+  (`signoff sim signoff/zanrailsar.toml offset --corner tt`, 30 samples) read 2.62 mV with the
+  latch pair at 8/0.5 um, and 2.44 mV at 16/1 um. Cause: the preamp's gain of 5.7 at common
+  mode 0 V let the latch's offset through. Fix: the bleed and the equalisation of the preamp notes
+  give the latch a gain of 21 at its clock edge: 1.61 mV at common mode 0 V, 1.60 mV at 0.6 V.
+  Which devices carry it was found by a gate offset on each device in turn (tt; preamp devices
+  from the operating point, latch devices by bisection of the trip point), times the kit's
+  sigma for that device:
 
-    | devices | W/L (um) | sensitivity | share a device |
-    |---|---|---|---|
-    | preamp pair | 90/1.5 | 1.00 | 0.94 mV |
-    | preamp bleed sinks | 24/3 | 0.95 | 0.38 mV |
-    | latch pair | 16/1 | 0.048 | 0.13 mV |
-    | latch PMOS cross pair | 2/0.35 | 0.0072 | 0.094 mV |
-    | preamp diode loads | 10/1 | 0.018 | 0.031 mV |
-    | preamp crossed loads | 8.5/1 | 0.015 | 0.028 mV |
-    | latch NMOS cross pair | 1/0.15 | 0.0008 | 0.007 mV |
+  | devices | W/L (um) | sensitivity | share a device |
+  |---|---|---|---|
+  | preamp pair | 90/1.5 | 1.00 | 0.94 mV |
+  | preamp bleed sinks | 24/3 | 0.95 | 0.38 mV |
+  | latch pair | 16/1 | 0.048 | 0.13 mV |
+  | latch PMOS cross pair | 2/0.35 | 0.0072 | 0.094 mV |
+  | preamp diode loads | 10/1 | 0.018 | 0.031 mV |
+  | preamp crossed loads | 8.5/1 | 0.015 | 0.028 mV |
+  | latch NMOS cross pair | 1/0.15 | 0.0008 | 0.007 mV |
 
-    The threshold terms add to 1.45 mV; the rest of the 1.61 mV is the kit's other mismatch terms
-    and the spread of a 30-sample estimate (about 13%). The pair carries 84% of the variance and
-    the bleed sinks 13%; the NMOS loads, which carry a tenth of the current, almost nothing.
+  The threshold terms add to 1.45 mV; the rest of the 1.61 mV is the kit's other mismatch terms
+  and the spread of a 30-sample estimate (about 13%). The pair carries 84% of the variance and
+  the bleed sinks 13%; the NMOS loads, which carry a tenth of the current, almost nothing.
 
 ## Control logic
 
@@ -297,3 +297,32 @@ offset sigma over 30 samples 1.34 mV against 1.61 mV (mean -0.26 mV, and +0.024 
 mismatch); comparator_memory 0.011 mV at tt and 0.009 mV at ss. The layout adds no measurable
 offset; the lower sigma lies within the spread of a 30-sample estimate. Not done: dummy fingers at
 the ends of the pair rows.
+
+## Crossings
+
+Run once, outside CI, on the schematic (the comparator schematic too), with
+`signoff sim signoff/zanrailsar.toml BENCH --corner ss --at temp=105 --at vdd=1.7` (slow and hot)
+and `--corner ff --at temp=-40 --at vdd=1.7` (fast and cold at low supply; VDDD also 1.7 V for
+the converter benches), 2026-12-25. Nothing stopped working and every row held:
+
+| bench | figure | ss, 105 C, 1.7 V | ff, -40 C, 1.7 V | limit |
+|---|---|---|---|---|
+| bias_start | settling to 2% | 75.5 ns | 57.8 ns | 500 ns |
+| bias_loop | peak loop gain | -6.82 dB | -6.47 dB | -1 dB |
+| tgate_ron | tau spread; first track | 0.239 ns; 42.3 ns | 0.107 ns; 26.4 ns | 0.4 ns; 312.5 ns |
+| tgate_leak | off-current | 0.43 nA | 0.002 nA | 5 nA |
+| tgate_stress | switch_stress_v | 1.899 V | 1.848 V | 1.95 V |
+| hold_step | sampling_hd3_dbc | -127.5 dBc | -109.3 dBc | -67 dBc |
+| dac_settle | B8 to 1/8 LSB; VREF least | 14.9 ns; 1.136 V | 8.3 ns; 1.126 V | 28 ns |
+| preamp_ac | least gain; gain at LCLK | 38.7; 13.6 | 43.2; 24.7 | 10; 10 |
+| comparator | decision time | 2.24 ns | 1.37 ns | 20 ns |
+| comparator_memory | memory_mv | 0.0031 mV | 0.0010 mV | 0.29 mV |
+| wake | EN to the first right code | 1.2193 us | 1.2193 us | 2 us |
+| dc8 | error from the best line; from the ideal line | 0.94 LSB; 5.97 LSB | 0.51 LSB; 1.97 LSB | 1 LSB (tt); 24 LSB |
+
+preamp_ac's time constant there is 38.6 ns and 37.7 ns, unmet as at every corner (preamp notes).
+The bias with its resistor at the corner opposite to its transistors was run by hand: the run.sp
+that signoff wrote for ss and ff, with the kit's res_low (ss) or res_high (ff) parameter and
+rescap files swapped in, run by ngspice with signoff's .spiceinit. ss transistors with low
+resistors: bias_start 68.0 ns, 4.44 uA, bias_loop -6.38 dB; ff transistors with high resistors:
+56.8 ns, 4.73 uA, -7.00 dB.
