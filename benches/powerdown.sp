@@ -29,17 +29,17 @@ rin vinn_s vinn 50
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/build/logic/sar_ctrl.spice
 xadc vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vdda vddd 0 sar_adc
-.save v(vdda) i(vdda) i(vddd) i(vref) v(xadc.topp) v(xadc.topn)
+.save v(vdda) i(vdda) i(vddd) i(vref) v(xadc.xcore.topp) v(xadc.xcore.topn)
 .control
 set num_threads=1
 tran 1n 3u
 meas tran ia avg i(vdda) from=2.5u to=3u
 meas tran id avg i(vddd) from=2.5u to=3u
 meas tran ir avg i(vref) from=2.5u to=3u
-meas tran pmax max v(xadc.topp) from=1.1u to=3u
-meas tran nmax max v(xadc.topn) from=1.1u to=3u
-meas tran pmin min v(xadc.topp) from=1.1u to=3u
-meas tran nmin min v(xadc.topn) from=1.1u to=3u
+meas tran pmax max v(xadc.xcore.topp) from=1.1u to=3u
+meas tran nmax max v(xadc.xcore.topn) from=1.1u to=3u
+meas tran pmin min v(xadc.xcore.topp) from=1.1u to=3u
+meas tran nmin min v(xadc.xcore.topn) from=1.1u to=3u
 let vdd = vecmax(v(vdda))
 let ida = -ia * 1e6
 let idd = -id * 1e6

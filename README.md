@@ -3,26 +3,28 @@
 A 10-bit, 1 MS/s fully differential SAR ADC hard macro in SKY130 (sky130A) for PMIC telemetry:
 it reads rails, load currents and die temperature, and sleeps between bursts, so its main
 figure is wake-up, the time from EN to the first right code. Input +-1.2 V differential about a
-0.6 V common mode, reference 1.2 V, supplies 1.7-1.9 V, -40 to 105 C. Top-plate sampling on a
-binary-weighted MIM DAC with monotonic switching, a preamplified StrongARM comparator, a
+0.6 V common mode, reference 1.2 V, supplies 1.7-1.9 V, -40 to 105 C. Top-plate sampling through
+bootstrapped switches on a binary-weighted MIM DAC with monotonic switching, a preamplified
+StrongARM comparator (drawn, with its preamp outputs equalised after each DAC step), a
 beta-multiplier bias, and SystemVerilog control synthesised to sky130_fd_sc_hd. The bias starts
 while the converter tracks, so the first code comes about 1.2 us after EN.
 
 ## Block diagram
 
 ```
-           VREF (1.2 V, 50 ohm)                       VDDA 1.7-1.9 V     VDDD 1.7-1.9 V
-              |                                            |                  |
-        +-----+------+  D_P[8:0]                           |                  |
-        | cdac_drv x2|<--------------------------------+   |                  |
-        +-----+------+  D_N[8:0]  (B4 tracks VIN       |   |                  |
-              | bottom plates      while sampling)     |   |                  |
-VINP -[tgate]-+-- cdac_array (P) -- TOPP --+           |   |                  |
-              |                            +-[preamp]--+-[latch]-- CMPP ----> sar_ctrl --> DOUT[9:0], DRDY
-VINN -[tgate]-+-- cdac_array (N) -- TOPN --+    ^ IBIAS     ^ LCLK             (SystemVerilog,
-     ^ SAMPLE                                   |           |                   sky130_fd_sc_hd)
-     +------------------------- [bias] <-- EN --+  PD  <----+---- SAMPLE, LCLK, PD, D_P, D_N
-                                                                CLK (16 MHz), EN
+           VREF (1.2 V, 50 ohm, 24 pF on the drivers)            VDDA 1.7-1.9 V   VDDD 1.7-1.9 V
+              |                                                       |                |
+        +-----+------+  D_P[8:0], D_N[8:0]                            |                |
+        | cdac_drv x2|<-------------------------------------------+   |                |
+        +-----+------+  (B4 tracks VIN while sampling)            |   |                |
+              | bottom plates                                     |   |                |
+VINP -[tgate]-+-- cdac_array (P) -- TOPP --+                      |   |                |
+              |                            +-[preamp]-+-[latch]-- CMPP ---> sar_ctrl --> DOUT[9:0], DRDY
+VINN -[tgate]-+-- cdac_array (N) -- TOPN --+   ^  ^ EQ            ^ LCLK  (SystemVerilog,
+     ^ SAMPLE   (bootstrapped)                 |  +--[eqgen]<-EQR |        sky130_fd_sc_hd)
+     |                                 IBIAS   |                  |
+     +---------------------- [bias] <-- EN ----+-- PD <-----------+---- SAMPLE, LCLK, EQR, PD, D_P, D_N
+                                                                       CLK (16 MHz), EN
 ```
 
 ## Results

@@ -1,0 +1,19 @@
+# preamp_tau, attempt 2: smaller loads and a smaller latch pair
+
+The row asks for a preamp time constant of at most 2.5 ns at ss with a gain of at least 10, within
+40 uA at tt. A gain of 10 in 2.5 ns needs a gain-bandwidth (gm / Cout) of 637 MHz at ss, where the
+pair gives 0.195 mS at 9.6 uA a side; the preamp as drawn reaches 170-200 MHz.
+
+Change: As attempt 1, with the latch input pair cut from 16/1 um to 2/0.5 um.
+
+Run: an exploration copy of the preamp_ac bench at ss (the deck that
+`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss` writes, with the preamp rebuilt from
+the sizes above; with the committed sizes it reproduces the bench within 5%: 48.0 and 38.4 ns
+against 50.6 and 39.6 ns at common mode 0 V), 2026-12-25. The copy is not kept.
+
+| figure at ss | gain over common mode 0-0.65 V | time constant | gain-bandwidth |
+|---|---|---|---|
+| attempt 2 | 53-61 | 18-22 ns | 437-473 MHz |
+| committed | 50.6 | 46.5 ns | 170-200 MHz |
+
+Why it falls short: At a gain of 10 this gain-bandwidth gives 3.4 ns, still above 2.5 ns, and the latch pair's offset share at the input grows from 0.13 mV to about 0.7 mV a device (estimate from its kit sigma behind the preamp's gain), which the offset row cannot spare.

@@ -1,0 +1,19 @@
+# preamp_tau, attempt 3: more output conductance
+
+The row asks for a preamp time constant of at most 2.5 ns at ss with a gain of at least 10, within
+40 uA at tt. A gain of 10 in 2.5 ns needs a gain-bandwidth (gm / Cout) of 637 MHz at ss, where the
+pair gives 0.195 mS at 9.6 uA a side; the preamp as drawn reaches 170-200 MHz.
+
+Change: As attempt 2, with the bleed sinks cut from 24/3 um to 8/1 um, so that more of the output conductance comes from the sinks.
+
+Run: an exploration copy of the preamp_ac bench at ss (the deck that
+`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss` writes, with the preamp rebuilt from
+the sizes above; with the committed sizes it reproduces the bench within 5%: 48.0 and 38.4 ns
+against 50.6 and 39.6 ns at common mode 0 V), 2026-12-25. The copy is not kept.
+
+| figure at ss | gain over common mode 0-0.65 V | time constant | gain-bandwidth |
+|---|---|---|---|
+| attempt 3 | 5.0-7.1 | 1.7-2.2 ns | 467-525 MHz |
+| committed | 50.6 | 46.5 ns | 170-200 MHz |
+
+Why it falls short: The time constant is met, but the gain falls to 5-7, below the row preamp_gain (at least 10), and the latch's offset then reaches the input divided by 5 to 7.

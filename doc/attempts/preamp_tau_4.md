@@ -1,0 +1,19 @@
+# preamp_tau, attempt 4: a smaller pair at more current
+
+The row asks for a preamp time constant of at most 2.5 ns at ss with a gain of at least 10, within
+40 uA at tt. A gain of 10 in 2.5 ns needs a gain-bandwidth (gm / Cout) of 637 MHz at ss, where the
+pair gives 0.195 mS at 9.6 uA a side; the preamp as drawn reaches 170-200 MHz.
+
+Change: As attempt 2, with the input pair 62/1.5 um in place of 90/1.5 um and seven tail units in place of six.
+
+Run: an exploration copy of the preamp_ac bench at ss (the deck that
+`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss` writes, with the preamp rebuilt from
+the sizes above; with the committed sizes it reproduces the bench within 5%: 48.0 and 38.4 ns
+against 50.6 and 39.6 ns at common mode 0 V), 2026-12-25. The copy is not kept.
+
+| figure at ss | gain over common mode 0-0.65 V | time constant | gain-bandwidth |
+|---|---|---|---|
+| attempt 4 | 31.6 (common mode 0 V) | 9.1 ns | 553 MHz |
+| committed | 50.6 | 46.5 ns | 170-200 MHz |
+
+Why it falls short: The preamp draws 40.7 uA at tt, over preamp_current (40 uA), and 553 MHz is still short of the 637 MHz that a gain of 10 in 2.5 ns needs at ss.
