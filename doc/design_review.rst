@@ -140,7 +140,7 @@ reading the plan as those repairs change it.
        +-2.69 mV at ss, since the preamp has not recovered from saturation (tau 6.1 ns)
      - serious
      - Equalisation of the preamp outputs from the plates' CLK edge to about 12 ns later (R21):
-       0.0007 mV at tt, 0.0004 mV at ss, 0.004 mV at ff
+       0.0007 mV at tt, 0.0004 mV at ss, 0.004 mV at ff; extracted 0.010, 0.009 and 0.013 mV
      - comparator_memory at tt, ss, ff (project row comparator_memory, at most 0.29 mV)
    * - R17
      - Signal-dependent injection and Ron of the plain switch: HD3 -63.9 dBc at ss from the held
@@ -176,7 +176,8 @@ reading the plan as those repairs change it.
        leaves the latch a gain of 1.5-2.8 and breaks the offset row
      - serious
      - Equalisation from the CLK edge that steps the plates to about 12 ns later (eqgen), and the
-       preamp's gain at the LCLK edge printed: 21.0 at tt, 16.8 at ss, 19.1 at ff (project row preamp_gain_lclk, at least 10)
+       preamp's gain at the LCLK edge printed: 21.0 at tt, 16.8 at ss, 19.1 at ff; extracted 13.6, 10.3 and 14.2 (project row
+       preamp_gain_lclk, at least 10)
      - preamp_ac (gain_lclk); comparator, offset and comparator_memory with the converter's
        equalisation timing
    * - R22

@@ -1,7 +1,8 @@
 # zanrailsar: design notes
 
-Each note: what failed, its cause, its fix. Figures name the bench and corner that made them
-(`signoff sim signoff/zanrailsar.toml BENCH --corner C`, schematic, 2026-12-25).
+Each note says what failed, its cause and its fix. Figures name the bench and corner that made
+them (`signoff sim signoff/zanrailsar.toml BENCH --corner C`, 2026-12-25); they are schematic
+unless named extracted, and the notes on the front end were made before the comparator was drawn.
 
 ## Sampling switch (tgate)
 
@@ -297,6 +298,11 @@ offset sigma over 30 samples 1.34 mV against 1.61 mV (mean -0.26 mV, and +0.024 
 mismatch); comparator_memory 0.011 mV at tt and 0.009 mV at ss. The layout adds no measurable
 offset; the lower sigma lies within the spread of a 30-sample estimate. Not done: dummy fingers at
 the ends of the pair rows.
+
+- **Thin margin on the gain at the latch clock edge.** With the preamp extracted, each output
+  carries 76.6 fF of wiring, and the gain that the latch sees at its clock edge falls from 16.8 to
+  10.3 at ss (13.6 at tt, 14.2 at ff; preamp_ac in the CI run of 2026-12-25), 3% above the row.
+  The outputs' wiring is the next thing to shorten if a size changes.
 
 ## Crossings
 
