@@ -104,13 +104,7 @@ xsd idn odn sdd vdda 0 tgate
 cod odn 0 12.3p
 .ic v(oup)=0 v(odn)=1.2
 
-.subckt sample_buffer A Y VDDA VSS
-xp1 m A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.95 ps=1.95
-xp2 Y m VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.95 ps=1.95
-cwire Y VSS 30f
-.ends sample_buffer
+.include $ROOT/benches/sample_buffer.spice
 
 .save v(i0) v(o0) v(i1) v(o1) v(i2) v(o2) v(i3) v(o3) v(i4) v(o4) v(i5) v(o5) v(i6) v(o6) v(i7) v(o7) v(i8) v(o8) v(i9) v(o9) v(i10) v(o10) v(i11) v(o11) v(i12) v(o12) v(iup) v(oup) v(idn) v(odn)
 

@@ -30,13 +30,7 @@ xarrd outd c8 c7 c6 c5 c4 c3 c2 c1 c0 cd cdac_array
 cwired outd 0 60f
 cpred outd 0 0.2p
 
-.subckt sample_buffer A Y VDDA VSS
-xp1 m A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.95 ps=1.95
-xp2 Y m VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.95 ps=1.95
-cwire Y VSS 30f
-.ends sample_buffer
+.include $ROOT/benches/sample_buffer.spice
 
 .save v(in) v(out) v(ind) v(outd) v(vdda) v(xsw.g) v(xswd.g) v(xsw.ct) v(xswd.ct) v(xsw.cb) v(xswd.cb) v(xsw.x) v(xswd.x) v(xsw.n1) v(xswd.n1) v(xsw.bst) v(xswd.bst) v(xsw.bstb) v(xswd.bstb) v(xsw.bstd) v(xswd.bstd) v(xsw.sb) v(xswd.sb) v(xsw.tgn) v(xswd.tgn) v(xsw.tgp) v(xswd.tgp)
 

@@ -4,7 +4,8 @@ Design review record
 The plan was reviewed before any circuit, and the first converter and the changed front end were
 reviewed again. Each finding keeps its ID. For each we give the failing case, its severity, the fix
 (or the reason for none) and the bench, test or run that covers it. Figures are schematic unless
-named extracted, from ``signoff sim signoff/zanrailsar.toml BENCH --corner C`` runs of 2026-12-25.
+named extracted, from ``signoff sim signoff/zanrailsar.toml BENCH --corner C`` runs of 2026-12-25;
+the extracted figures come from the ``signoff run`` of ``.ci/run`` on a fresh clone that day.
 
 Review of the plan
 ------------------
@@ -146,8 +147,8 @@ reading the plan as those repairs change it.
      - Signal-dependent injection and Ron of the plain switch: HD3 -63.9 dBc at ss from the held
        transfer, against -67 dBc for all sampling distortion
      - serious
-     - Bootstrapped NMOS switch with constant Vgs: sampling_hd3_dbc -122 dBc at tt, -113 dBc at
-       ss, -83 dBc at ff; tau spread 0.13 ns at ss
+     - Bootstrapped NMOS switch with constant Vgs: sampling_hd3_dbc -125.5 dBc at tt, -118.4 dBc
+       at ss, -81.6 dBc at ff; tau spread 0.127 ns at ss
      - hold_step at tt, ss, ff (sampling_hd3_dbc); tgate_ron (switch_tau_spread)
    * - R18
      - Preamp gain at input common mode 0 V: 5.7 at tt, 1.6 at ff, so the latch's offset reaches
@@ -162,14 +163,15 @@ reading the plan as those repairs change it.
        threshold
      - moderate
      - Long weak NMOS in the set-reset inverters lift their threshold above the common level:
-       both hold inputs are never pulled more than 0.079 V below VDDA at once (tt, ss, ff)
+       both hold inputs are never pulled more than 0.079 V below VDDA at once (tt, ss, ff);
+       extracted 0.051, 0.065 and 0.042 V
      - comparator at tt, ss, ff (project row latch_set_reset_exclusive)
    * - R20
      - VREF had no decoupling: held bottom plates dipped to 0.24 V for 3 ns at the MSB step; B4
        floated to 2.1 V for 0.13 ns at track start
      - minor
      - 24 pF of MOS decoupling on VREF; make-before-break handover of B4 from delayed copies of
-       SAMPLE: VREF above 1.141 V and B4 within -0.004 V to 1.200 V at ss
+       SAMPLE: VREF above 1.141 V and B4 within -0.001 V to 1.200 V at ss
      - dac_settle at ss from the CLK edge (dac_settling; prints vref_min_v, b4_max_v, b4_min_v)
    * - R21
      - A memory fix by current costs 48 uA (budget 40 uA); equalising until shortly before LCLK

@@ -19,9 +19,10 @@ xsd VSS BD VREF VDDA VSS cdac_seg pwf=0.5 pnf=2 nwf=0.5 nnf=2 bwf=0.5
 
 * VREF DECOUPLING
 * 12 pF a side, 24 pF in all: 50 ohm x 24 pF is a 1.2 ns pole, and the MSB step's 3.6 pC then
-* recovers before the second decision. Sizes from about 130 pF up recover too slowly through the
-* 50 ohm source and leave more than 1/8 LSB at the next decision, so this must not grow.
-* nfet_01v8 in inversion, 8.3 fF/um2: 16 x 10/9 um; L = 9 um keeps the channel's RC near 0.4 ns.
+* recovers before the second decision (dac_settle). By estimate, sizes from about 130 pF up
+* recover too slowly through the 50 ohm source and leave more than 1/8 LSB at the next decision,
+* so this must not grow. nfet_01v8 in inversion, 8.3 fF/um2: 16 x 10/9 um; L = 9 um keeps the
+* channel's RC near 0.4 ns (estimate).
 xdc0 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdc1 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdc2 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,7 +68,7 @@ xo1n nrs SAMPLE_D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 xo2n nrs SAMPLE_DD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xo3p TRI nrs VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3n TRI nrs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* B4 input switch: lvt for conduction over 0-1.2 V at ss; a few hundred ohm on 0.37 pF. Its
+* B4 input switch: lvt for conduction over 0-1.2 V at ss; a few hundred ohm on 0.37 pF (estimate). Its
 * injected charge lands on a node that the driver then resets, so it does not reach the sample.
 xt4n B4 TGON VIN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4p B4 TGONB VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

@@ -10,8 +10,9 @@ xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* 16/1 lvt, 2.7 mV sigma a device. Behind the preamp's gain of 21 at the clock edge it adds
-* 0.18 mV to the input-referred offset.
+* 16/1 lvt, 2.7 mV sigma a device. Behind the schematic preamp's gain of 21 at the clock edge it
+* adds 0.18 mV to the input-referred offset (gate-offset run, tt); about 0.28 mV behind the
+* extracted preamp's 13.6 (estimate).
 xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 

@@ -33,7 +33,7 @@ class LogicCells(unittest.TestCase):
     def test_every_bench_cell_is_listed(self):
         used = set()
         for name in sorted(os.listdir(BENCHES)):
-            if name.endswith(".sp"):
+            if name.endswith((".sp", ".spice")):
                 with open(os.path.join(BENCHES, name)) as f:
                     used |= set(re.findall(r"^x\S+\s.*\s(sky130_fd_sc_hd__\w+)\s*$", f.read(), re.M))
         self.assertTrue(used, "no bench instantiates a kit cell")

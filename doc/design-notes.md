@@ -31,8 +31,8 @@ unless named extracted, and the notes on the front end were made before the comp
   before the hold edge, so its injection never reaches the plate.
 - **Boost delay far too long.** The first delay chain (L = 4/8 um, 2x2 um MOS loads) held the
   boost back 80 ns at tt, a quarter of the track (development run of tgate_stress, tt). Fix:
-  L = 2/4 um and 1x1 um loads: the first track after a hold settles to 0.14 mV in 28 ns at tt and
-  32 ns at ss (tgate_ron, row switch_track_settle).
+  L = 2/4 um and 1x1 um loads: the first track after a hold settles to 0.14 mV in 30 ns at tt and
+  35 ns at ss (tgate_ron, row switch_track_settle).
 - **Gate floated negative before the boost.** With only the hold-edge pull-down on g, g floated
   during the plain-gate phase and the plate's swing pulled it to -0.17 V (development run of
   tgate_stress, tt). Fix: a second pull-down (xmgh, gate bstb) holds g at VSS until the boost.
@@ -63,7 +63,7 @@ Open points of the switch:
 - B4 moves 27-29 mV between SAMPLE falling and the switch turning off (hold_step, tt, ss, ff).
   Most of it is the input itself: while g falls, ct is pulled down through xmg and cb draws its
   charge from IN, which dips by about 30 mV behind its 50 ohm. The dip is common to both sides
-  and the held transfer stays linear (sampling_hd3_dbc below -82 dBc at every corner), but with a
+  and the held transfer stays linear (sampling_hd3_dbc -81.6 dBc or below at every corner), but with a
   moving input the dip's timing could matter; the model is to take it from hold_step.
 
 ## DAC and drivers
@@ -89,12 +89,13 @@ Open points of the switch:
   the comparator through the held groups; by estimate 130 pF to 5.6 nF leaves more than 1/8 LSB.
   Fix: 12 pF a side (16 nfet_01v8 10/9 um MOS capacitors on each driver, 24 pF on VREF in all),
   a 1.2 ns pole: VREF stays above 1.131 V at tt and 1.141 V at ss, and B8 settles to 1/8 LSB
-  in 10.7 ns at tt, 14.0 ns at ss from the CLK edge (dac_settle).
+  in 10.7 ns at tt (before the last change of the switch) and 14.0 ns at ss from the CLK edge
+  (dac_settle).
 - **B4 floated at track start (review R20).** B4 went to 2.1 V for 0.13 ns when tracking began
   after a large input, because its driver let go of VREF before the tracking switch closed (the
   PMOS bulk is at VREF). Fix: a make-before-break handover from two delayed copies of SAMPLE:
   the tracking switch closes on SAMPLE or its first delay, and the driver goes to high impedance
-  only between the first and second delay. dac_settle reads B4 between -0.004 V and 1.200 V at
+  only between the first and second delay. dac_settle reads B4 between -0.001 V and 1.200 V at
   ss.
 - **dac_settle was timed from an ideal D edge.** The plan counts the DAC from the CLK edge
   through the logic's flip-flops. Fix: the bench drives SAMPLE and D8..D0 from dfrtp_1 flip-flops
@@ -175,6 +176,16 @@ Open points of the switch:
   made in one plot is not found from the next, so the search's bounds vanished after the first
   trial. Fix: values kept across trials are string variables.
 
+- **Two benches lost their probes when the converter was split.** After sar_adc became sar_core
+  plus the logic, and the preamp gained its EQ port, powerdown failed at ff with "no such vector
+  as v(xadc.topp)" and bias_start and bias_loop with "too few parameters for subcircuit preamp"
+  (signoff sim, ff and the crossings). Fix: the decks probe v(xadc.xcore.topp) and tie EQ low.
+- **The same subcircuits typed into several decks.** The SAMPLE buffer stood in three decks and
+  the RTL's bridges and buffers in two; they are now benches/sample_buffer.spice and
+  benches/ctrl_rtl.spice, included by each deck (hold_step, tgate_stress, wake and dc8 at tt and
+  tgate_ron at ss gave the same
+  figures after the change).
+
 ## Power-down
 
 - **7.5 uA on VDDA in power-down at ff (row: 5 uA).** The powerdown bench (ff, 105 C) read
@@ -229,7 +240,9 @@ Open points of the switch:
   every kit cell that synthesis uses is listed as a `[[cell]]` with the kit's own layout,
   extracted with `parasitics = "c"` (tests/test_logic_cells.py holds the list against the build).
   rtl/netlist2spice.py is kept over yosys's `write_spice`, because the Liberty cells carry no power
-  pins and `write_spice` cannot place them; it now only writes the cell instances.
+  pins: `write_spice` on the synthesised netlist writes instances such as
+  `X0 cnt.3 1 sky130_fd_sc_hd__clkinv_1`, with no VPWR or VGND and the port order guessed (yosys
+  run of 2026-12-25). The converter now only writes the cell instances.
 - **Equalisation needs its own edge.** The preamp's outputs are shorted from the CLK edge that
   steps the plates until about 12 ns later (review R21). The logic gives EQR, CLK high during the
   cycles whose falling edge starts a decision, from a flip-flop on the falling edge of CLK; the
