@@ -35,7 +35,8 @@ xcore vinp vinn vref en sample lclk eqr pd dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 d
 * rtl/sar_ctrl.sv runs in Icarus through d_cosim (build/logic/sar_ctrl.vvp, built by make) in place
 * of its kit cells as transistors, which made this bench take 12-29 minutes a corner, too long for
 * CI. The power and powerdown benches keep the cells. The 0.3 ns output delay stands for a kit
-* flip-flop's clock-to-output; logic_out sends unknown as 0 (benches/ctrl_rtl.spice).
+* flip-flop's clock-to-output (an estimate, not characterised); logic_out sends unknown as 0
+* (benches/ctrl_rtl.spice).
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl.vvp"] delay=0.3n
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.2n t_fall=0.2n

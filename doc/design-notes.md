@@ -183,8 +183,7 @@ Open points of the switch:
 - **The same subcircuits typed into several decks.** The SAMPLE buffer stood in three decks and
   the RTL's bridges and buffers in two; they are now benches/sample_buffer.spice and
   benches/ctrl_rtl.spice, included by each deck (hold_step, tgate_stress, wake and dc8 at tt and
-  tgate_ron at ss gave the same
-  figures after the change).
+  tgate_ron at ss gave the same figures after the change).
 
 ## Power-down
 
