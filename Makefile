@@ -55,6 +55,16 @@ doc/comparator_layout.png: $(LAYOUT)/preamp.gds $(LAYOUT)/latch.gds layout/snaps
 	mkdir -p doc
 	klayout -zz -r layout/snapshot.py -rd out=$@
 
+# The control logic through the kit's stock OpenROAD flow, timed at the slow and fast corners.
+.PHONY: flow
+flow:
+	NUM_CORES=2 sh flow/run.sh
+
+# The control logic's Icarus benches (self-checking bench and reset test), as signoff runs them
+.PHONY: tb
+tb:
+	sh tb/run.sh build/tb
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
@@ -72,3 +82,38 @@ test: all unit signoff
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# Too long for CI: each writes its results, failures included, into doc/. The plots need
+# Debian's python3-matplotlib, so they run on /usr/bin/python3 (the default python3 has numpy only).
+PARAMS      ?= model/params_ideal.json
+PLOT_PYTHON := /usr/bin/python3
+ONE_THREAD  := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+.PHONY: linearity sweep plots
+
+linearity:
+	$(ONE_THREAD) $(PYTHON) model/linearity.py $(PARAMS) --command "make linearity PARAMS=$(PARAMS)"
+
+sweep:
+	$(ONE_THREAD) $(PYTHON) model/sweep.py $(PARAMS) --command "make sweep PARAMS=$(PARAMS)"
+
+plots: $(PARAMS)
+	$(ONE_THREAD) $(PLOT_PYTHON) model/plots.py $(PARAMS)
+
+# DATASHEET FIGURES
+# The model's plots from the tt block runs, the wake waveform from the transistors at tt and the
+# comparator layout: about 10 minutes.
+MODEL_TT := build/signoff/zanrailsar.sim.model/spec/model/tt/params.json
+WAKE_TT  := build/signoff/zanrailsar.sim.wake/spec/wake/tt/wake_waves.txt
+.PHONY: figures
+figures: doc/wake.png layout-png
+	$(MAKE) plots PARAMS=$(MODEL_TT)
+
+$(MODEL_TT): | all
+	signoff sim signoff/zanrailsar.toml model --corner tt --samples 0
+
+$(WAKE_TT): | all
+	signoff sim signoff/zanrailsar.toml wake --corner tt
+
+doc/wake.png: $(WAKE_TT) benches/wake_plot.py
+	$(PLOT_PYTHON) benches/wake_plot.py $< $@

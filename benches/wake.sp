@@ -48,9 +48,15 @@ xlog clk en cmpp sample lclk eqr pd dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 
 + dn1 dn0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy vddd 0 ctrl_rtl
 
 .save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(sample) v(xcore.topp) v(xcore.topn) v(xcore.ibias)
 .control
 set num_threads=1
 tran 1n 6.3u
+
+* WAVEFORMS
+* For the datasheet's wake plot (make doc/wake.png); the figures below do not read them
+wrdata wake_waves.txt v(en) v(sample) v(drdy) v(xcore.topp) v(xcore.topn) v(xcore.ibias)
+
 let vh = vecmax(v(clk)) / 2
 meas tran ten when v(en)=$&vh rise=1
 echo "vin_v = 0.0105"

@@ -262,6 +262,19 @@ Open points of the switch:
   output bridges send unknown as 0, the reset level of every line but PD; PD low for the first
   32 ns falls while EN holds the bias, and so the preamp tail, at zero current.
 
+- **The logic's bench.** tb/ checks the RTL around a behavioural DAC and comparator: the code of
+  every DC and sine input, the cycle map, DRDY, the wake length, EN dropped at every cycle and
+  CLK held in every cycle. Nothing failed on rtl/sar_ctrl.sv at its first run
+  (`signoff sim signoff/zanrailsar.toml logic --corner tt`); eight slips on copies of the RTL
+  (swapped D_P and D_N, a group index off by one, DRDY a cycle early, DOUT or EQR without its
+  reset or gate) each gave hundreds of failures. Icarus 13 refuses an `automatic` variable in an
+  `always` block, so the comparator model schedules its decision directly. The RTL does not
+  guard WAKE_CYCLES against values below 6, which the product does not use.
+- **The flow overfilled its core.** At CORE_UTILIZATION = 40 the stock flow ended at 54 % of the
+  core: its buffers on all 35 ports and the clock tree added about 600 um2 to synthesis's
+  1950 um2. Fix: 32, which ends at 44 % (`make flow`). The timing run warned that EN had no input
+  delay (its maximum delay bounded it); it now has a zero input delay on CLK.
+
 ## Comparator layout
 
 The preamp and the latch are drawn by `make layout`. `layout/place.py` reads each cell's netlist,
@@ -315,6 +328,52 @@ the ends of the pair rows.
   carries 76.6 fF of wiring, and the gain that the latch sees at its clock edge falls from 16.8 to
   10.3 at ss (13.6 at tt, 14.2 at ff; preamp_ac in the CI run of 2026-12-25), 3% above the row.
   The outputs' wiring is the next thing to shorten if a size changes.
+
+## The model
+
+The model (`model/sar_model.py`) takes its parameters from block runs of the netlist under test
+at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
+`signoff sim signoff/zanrailsar.toml model --corner C` and `... agree --corner tt` runs of
+2026-12-25, schematic blocks with the comparator extracted:
+
+- **The top plate's parasitic counted the preamp's gain.** The first capacitance run drove each
+  plate with the preamp's outputs free: 0.54 pF a side, and 0.59 against 0.41 pF in one tt
+  sample, where the offset tipped the outputs. Cause: the pair's gate-drain capacitance, seen
+  through the preamp's gain (Miller), which the plates never see while a group steps, because the
+  outputs are equalised then. Fix: the run holds EQ high (0.37 pF a side, equal on both sides).
+- **The model missed the converter by 2 LSB at the ends of the range.** On the eight dc8 inputs
+  the model read 9 and 1014 where the transistors read 11 and 1012 (agree, tt), a gain 0.4 %
+  higher. Cause: the comparator's input capacitance depends on both plates. A pair device whose
+  gate is well above the other has no channel, so a plate's own capacitance falls from 0.37 pF
+  with the plates equal to 0.28 pF, and their mutual capacitance from 76 fF to 7 fF. The plate
+  that starts high holds less charge in the pair at the hold than at the end, so the transfer
+  bends. A run that forced the code of the 1.18 V input onto the transistors showed the MSB step
+  0.2 % larger than the equal-plate capacitance gives. Fix: the run reads each side's own and
+  mutual capacitance on a grid of common mode and difference (49 points), and the model solves
+  both plates together from their charge. The codes now agree exactly (0 LSB), and the same term
+  costs SNDR: it is the largest share at every corner, most at ff, where the INL reaches
+  0.93 LSB.
+- **The settling run drove the plate below ground.** Held from t = 0 with a 10 Gohm resistor to
+  1.2 V, the plate's DC level at ff came from the switch's leakage, not the resistor, and the
+  steps drove it to -0.15 V. The forward-biased junctions then looked like a 16 ns time constant.
+  Fix: the plate tracks 1.2 V after the bootstrap capacitor has charged, and is then held (a
+  plate held from t = 0 with SAMPLE high did not track, since the bootstrap needs a hold first).
+  Every group is then within 2 uV at the decision at ff.
+- **The block runs took 110 s a sample.** Five switch copies with their drivers and arrays, and a
+  reset of the whole netlist before each operating point, made the model bench cost about
+  55 core-minutes over its 30 samples. Fix: each switch copy holds one MIM capacitor as large as
+  the array, the operating points are moved with `alter` on plain sources, and the trip-point and
+  settling transients use 0.1 ns steps (the same trip points within 0.02 mV): about 60 s.
+- **Noise runs made no plot.** The comparator run's `.save` line also limited `.noise`, which then
+  saved nothing; and a noise run's spectra are in the plot before its current one. Fix: no
+  `.save` in that run, and `setplot previous`.
+- **The MSB step takes the plate below ground.** The wake waveform (tt) shows the P plate falling
+  to -0.36 V for about 2 ns when B8 steps, before it settles near 0 V, because the bottom plates
+  of the groups that stay at VREF are dragged down with it through their drivers. The comparator's
+  pair gates then see 2.2 V to their bulk for that time, above the 1.8 V devices' rating, and the
+  switch's junctions conduct a little. No row sees it. The codes are right at every corner
+  (dc8), and the settling run (from 1.2 V) does not show it; a slower B8 edge would trade some of
+  the 14 ns of dac_settle's margin for it. Open.
 
 ## Crossings
 
