@@ -18,10 +18,11 @@ xt6 tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 xtb bleed IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* 90/1.5 lvt, 135 um2 a device for offset. L = 1.5 raises Vsg at input common mode 0 V, which
-* the pair needs for drain room when hot (ff). The INP device drains into OUTN.
-xpa OUTN INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
-xpb OUTP INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
+* 90/1 lvt, 90 um2 a device for offset. The gate area is also what the top plates see change
+* as a device turns off, which bends the converter's transfer (the model), so L stays at 1 um.
+* The INP device drains into OUTN.
+xpa OUTN INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
+xpb OUTP INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
 
 * LOAD MIRRORS
 * Diode 10/1 on one output, crossed copy 8.5/1 on the other (ratio 0.85). They carry only the
