@@ -351,8 +351,15 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   0.2 % larger than the equal-plate capacitance gives. Fix: the run reads each side's own and
   mutual capacitance on a grid of common mode and difference (49 points), and the model solves
   both plates together from their charge. The codes now agree exactly (0 LSB), and the same term
-  costs SNDR: it is the largest share at every corner, most at ff, where the INL reaches
-  0.93 LSB.
+  costs SNDR: it is the largest share at every corner, most at ff.
+- **SNDR 54.4 dB at ff (row: 56 dB).** With the pair at 90/1.5 um, two of ten ff samples read
+  54.4 and 54.7 dB and the rest 56.0-57.4 dB; the parasitic's share was 1.0-1.1 mV and the INL up
+  to 1.18 LSB (`signoff sim signoff/zanrailsar.toml model --corner ff --samples 10`). Cause: the
+  pair's gate capacitance, which the plates see change as the pair switches (above). Fix: the pair
+  at 90/1 um, two thirds of the gate area. The same ten samples read 57.5-60.4 dB with a share of
+  0.46-0.54 mV. The offset's pair term rises by the square root of 1.5, and preamp_gain_lclk at ss
+  falls from 10.3 to 10.15 (extracted), the row's thinnest margin; the time constant improves
+  from 84 to 62 ns at ss.
 - **The settling run drove the plate below ground.** Held from t = 0 with a 10 Gohm resistor to
   1.2 V, the plate's DC level at ff came from the switch's leakage, not the resistor, and the
   steps drove it to -0.15 V. The forward-biased junctions then looked like a 16 ns time constant.
