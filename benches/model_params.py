@@ -187,8 +187,8 @@ def read_dac(log):
     return groups, cp
 
 
-def read_switch(log):
-    """R_on, hold pedestal and off-current tables."""
+def read_switch(log, leak_log):
+    """R_on and hold pedestal against input, and the off-current table."""
     ron, pedestal = [], []
     for level in SWITCH_LEVELS:
         ron.append(first(rf"^ron_{level} = ({NUMBER})", log, f"R_on at {level} mV"))
@@ -199,7 +199,7 @@ def read_switch(log):
         raise BlockRunError("non-positive switch on-resistance")
     leak = []
     for vin in LEAK_LEVELS:
-        leak.append([first(rf"^leak_{vin}_{vtop} = ({NUMBER})", log,
+        leak.append([first(rf"^leak_{vin}_{vtop} = ({NUMBER})", leak_log,
                            f"off-current at {vin}/{vtop} mV") for vtop in LEAK_LEVELS])
     return ron, pedestal, leak
 
@@ -254,7 +254,8 @@ def block_runs(workdir, header, netlist):
     (workdir / "core.spice").write_text(flatten_core((ROOT / "spice" / "sar_adc.spice").read_text()))
 
     groups, cp = read_dac(run_deck("model_dac", workdir, header, netlist))
-    ron, pedestal, leak = read_switch(run_deck("model_switch", workdir, header, netlist))
+    ron, pedestal, leak = read_switch(run_deck("model_switch", workdir, header, netlist),
+                                      run_deck("model_leak", workdir, header, netlist))
     taus = read_settle(run_deck("model_settle", workdir, header, netlist))
     offset, noise = read_comparator(run_deck("model_comparator", workdir, header, netlist))
 
@@ -277,7 +278,8 @@ def block_runs(workdir, header, netlist):
         "groups": {"names": GROUPS, "units": {"p": units, "n": units}, "c_f": groups},
         "tracking_group": "B4",
         "cp_f": cp,
-        # one switch's figures serve both sides
+        # one switch's figures serve both sides, so the pedestal's mismatch between the sides
+        # (a fixed offset and a gain term) is left out
         "ron_ohm": {"vin_v": switch_levels, "p": ron, "n": ron},
         "injection_v": {"vin_v": switch_levels, "p": pedestal, "n": pedestal},
         "leak_a": {"vin_v": leak_levels, "vtop_v": leak_levels, "p": leak, "n": leak},

@@ -52,13 +52,14 @@ Review of the plan
    * - R7
      - Agreement row needs the gain error modelled
      - moderate
-     - The model applies (Cs + Cp)/Cs
-     - waits for the model (signoff/pending: model, agree)
+     - The model reads each group and the top plates' parasitic from the netlist under test, the
+       parasitic against both plate voltages (design notes, the model)
+     - agree at tt (model_agreement: 0 LSB on the dc8 inputs)
    * - R8
      - Offset changes with common mode along the conversion
      - moderate
      - The model takes the offset at each decision's common mode
-     - offset prints 0 V and 0.6 V; the model waits (signoff/pending)
+     - model (the trip point at 0, 0.2, 0.4 and 0.65 V for every sample; sndr)
    * - R9
      - Offset search might redraw mismatch
      - moderate
@@ -93,7 +94,7 @@ Review of the plan
      - SNDR and power budgets did not add up
      - moderate
      - Terms rebalanced
-     - power at tt; the SNDR waits for the model
+     - power at tt; model at tt, ss and ff, 10 samples each (sndr), with each term's share
 
 Second review of the plan
 -------------------------
@@ -113,8 +114,8 @@ Second review of the plan
        L = 0.15 um, against 5 nA)
      - serious
      - Switch NMOS at L = 0.25 um, now bootstrapped: 1.46 nA at ff
-     - tgate_leak at ff (switch_leakage); the model must apply the off-current between
-       decisions (signoff/pending: model)
+     - tgate_leak at ff (switch_leakage); the model applies the off-current against input and
+       plate between decisions, the input moving (model, sndr)
    * - 2
      - Full scale VREF Cs / (Cs + Cp) clips inside +-1.2 V (1.175 V with Cp of 11 units)
      - serious

@@ -13,11 +13,12 @@ CONVERSIONS = 2 ** 18
 DOC = "doc/model-linearity.md"
 INTRO = """
 We take INL and DNL of the behavioural model (`model/sar_model.py`, every term on) from a code
-histogram of a slow ramp: 2^18 conversions, each of a DC input, evenly spread from -1.01 VREF to
-+1.01 VREF differential. DNL is each code's count over the mean count of codes 1 to 1022, less
-one. INL is the running sum of DNL, with its end points joined by a straight line (end-point
-fit). Codes 0 and 1023 collect the over-range and are left out. With 2^18 conversions a code
-holds about 253 of them, so DNL is resolved to about 0.004 LSB.
+histogram of a slow ramp: 2^18 conversions, each of a DC input, evenly spread from -1.05 VREF to
++1.05 VREF differential, beyond the full scale of about 1.02 VREF that the parasitic leaves. DNL
+is each code's count over the mean count of codes 1 to 1022, less one. INL is the running sum of
+DNL, with its end points joined by a straight line (end-point fit). Codes 0 and 1023 collect the
+over-range and are left out. A code holds about 244 conversions, so DNL is resolved to about
+0.004 LSB.
 """
 
 

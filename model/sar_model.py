@@ -612,7 +612,7 @@ def shares(p, stimulus, signal_bin):
 
 # LINEARITY
 
-OVERRANGE = 1.01            # the ramp's ends, against VREF, so that codes 0 and 1023 fill too
+OVERRANGE = 1.05            # the ramp's ends, against VREF, beyond full scale (about 1.02 VREF)
 RAMP_CONVERSIONS = 2 ** 16
 
 

@@ -120,7 +120,7 @@ class LogTest(unittest.TestCase):
 
     def test_switch(self):
         text = (CASES / "switch.log").read_text()
-        ron, pedestal, leak = mp.read_switch(text)
+        ron, pedestal, leak = mp.read_switch(text, text)
         self.assertEqual(ron, [57.0, 60.0, 63.0, 66.0, 69.0])
         self.assertAlmostEqual(pedestal[0], -0.002)
         self.assertAlmostEqual(pedestal[4], 1.1975 - 1.2)
@@ -128,9 +128,11 @@ class LogTest(unittest.TestCase):
         self.assertAlmostEqual(leak[2][0], 1.5e-11)
 
     def test_switch_garbled_fails(self):
-        text = (CASES / "switch.log").read_text().replace("ron_600 = 63", "ron_600 = sixty")
+        text = (CASES / "switch.log").read_text()
         with self.assertRaises(mp.BlockRunError):
-            mp.read_switch(text)
+            mp.read_switch(text.replace("ron_600 = 63", "ron_600 = sixty"), text)
+        with self.assertRaises(mp.BlockRunError):
+            mp.read_switch(text, text.replace("leak_600_1200", "leak_600_1201"))
 
     def test_comparator(self):
         text = "\n".join(["trip 0 -0.001", "trip 0.2 -0.0011", "trip 0.4 -0.0012",
