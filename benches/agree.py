@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""The converter and the model on the eight dc8 inputs at one corner; prints max_code_diff_lsb.
-
-Run by signoff as the agree bench's command. The converter's run is the dc8 deck with this
-bench's own header and netlist; the model takes its parameters from this bench's own block runs.
-"""
 import os
 import re
 import subprocess

@@ -1,24 +1,30 @@
 offset: comparator input-referred offset at input common modes 0 V and 0.6 V, converter timing
 .option method=gear
-.param vd=0 cm=0
+
+* BIAS AND EQUALISATION
+* The bias starts from its operating point (EN high from the start), so that each trial is one
+* decision cycle: CLK rises at 0 and the plates step, EQR is high in the high half, LCLK in the
+* low half, and OUTP is read just before the next CLK edge.
 vdda vdda 0 {vdd}
-ven en_s 0 pwl(0 0 10n 0 11n {vdd})
-ren en_s en 50
+ven en 0 {vdd}
 xb en ibias vdda 0 bias
 cbl ibias 0 20f
 vpd pd 0 0
 
 * CLOCKS
-vlc lclk_s 0 pwl(0 0 281.25n 0 281.45n {vdd} 312.5n {vdd} 312.7n 0)
+vlc lclk_s 0 pwl(0 0 31.25n 0 31.45n {vdd})
 rlc lclk_s lclk 50
-veqr eqr_s 0 pwl(0 0 251n 0 251.2n {vdd} 282.25n {vdd} 282.45n 0)
+veqr eqr_s 0 pwl(0 0 0.2n 0 0.4n {vdd} 31.25n {vdd} 31.45n 0)
 reqr eqr_s eqr 50
 xeq eqr eqp vdda 0 eqgen
 
 * TOP PLATES
-* The INP plate steps down 4 mV to its trial value with the plates, as a DAC step does.
-vp inp_s 0 pwl(0 {cm+vd/2+4m} 251n {cm+vd/2+4m} 251.2n {cm+vd/2})
-vn inn_s 0 {cm-vd/2}
+* The INP plate steps down 4 mV to its trial value with the plates, as a DAC step does. Each
+* plate's level is a plain DC source, altered between trials, so that the circuit is never
+* reloaded.
+vpl inp_l 0 0
+vpstep inp_s inp_l pwl(0 4m 0.3n 4m 0.5n 0)
+vnl inn_s 0 0
 rp inp_s inp 100
 rn inn_s inn 100
 cp inp 0 12.3p
@@ -30,26 +36,29 @@ xc inp inn lclk eqp pd ibias outp outn vdda 0 comparator
 
 .control
 * Values kept across trials are string variables: each tran opens a new plot, and vectors of
-* one plot are not seen from the next. alterparam and reset keep the sample's mismatch.
+* one plot are not seen from the next.
 set num_threads=1
 
 * TRIP POINT BY BISECTION
 * Over +-20 mV, 12 steps after the two end checks, reading OUTP just before LCLK falls.
 foreach cmv 0 0.6
-  alterparam cm = $cmv
   set lo = -20m
   set hi = 20m
-  alterparam vd = $lo
-  reset
-  tran 0.05n 312n
+  let vpv = $cmv + $lo / 2
+  let vnv = $cmv - $lo / 2
+  alter vpl dc = vpv
+  alter vnl dc = vnv
+  tran 0.05n 61n
   let vh = vecmax(v(lclk)) / 2
   set vh = "$&vh"
-  meas tran vlo find v(outp) at=311n
+  meas tran vlo find v(outp) at=60n
   set vlo = "$&vlo"
-  alterparam vd = $hi
-  reset
-  tran 0.05n 312n
-  meas tran vhi find v(outp) at=311n
+  let vpv = $cmv + $hi / 2
+  let vnv = $cmv - $hi / 2
+  alter vpl dc = vpv
+  alter vnl dc = vnv
+  tran 0.05n 61n
+  meas tran vhi find v(outp) at=60n
   set ok = 0
   if vhi > $vh
     if $vlo < $vh
@@ -62,10 +71,12 @@ foreach cmv 0 0.6
     while $k < 12
       let mid = ($lo + $hi) / 2
       set mid = "$&mid"
-      alterparam vd = $mid
-      reset
-      tran 0.05n 312n
-      meas tran vm find v(outp) at=311n
+      let vpv = $cmv + $mid / 2
+      let vnv = $cmv - $mid / 2
+      alter vpl dc = vpv
+      alter vnl dc = vnv
+      tran 0.05n 61n
+      meas tran vm find v(outp) at=60n
       if vm > $vh
         set hi = $mid
       else

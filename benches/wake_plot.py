@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the wake bench's waveforms (wrdata of the tt run) into a small PNG for the datasheet."""
 import sys
 
 import matplotlib

@@ -63,7 +63,9 @@ Review of the plan
    * - R9
      - Offset search might redraw mismatch
      - moderate
-     - signoff keeps a sample's mismatch across alterparam and reset
+     - The offset bench alters plain sources between trials and never reloads the circuit, so a
+       sample's mismatch stays (it gave the same trip points as the earlier bench with
+       alterparam and reset, within 0.03 mV, on six samples)
      - offset, 30 samples with different figures
    * - R10
      - Power-down DAC state drove plates beyond the rails

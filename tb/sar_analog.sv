@@ -1,3 +1,4 @@
+// Behavioural DAC and comparator for the sar_ctrl testbenches.
 `timescale 1ns / 1ps
 
 module sar_analog #(

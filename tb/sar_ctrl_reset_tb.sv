@@ -1,3 +1,4 @@
+// Reset test of sar_ctrl: every output must be known once EN has reset it.
 `timescale 1ns / 1ps
 
 module sar_ctrl_reset_tb;

@@ -1,3 +1,4 @@
+// Self-checking testbench of sar_ctrl around a behavioural DAC and comparator.
 `timescale 1ns / 1ps
 
 module sar_ctrl_tb;

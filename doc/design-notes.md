@@ -232,6 +232,15 @@ Open points of the switch:
   and the spread of a 30-sample estimate (about 13%). The pair carries 84% of the variance and
   the bleed sinks 13%; the NMOS loads, which carry a tenth of the current, almost nothing.
 
+- **The offset bench set CI's length.** Each of its 30 samples took about 1.6 minutes: 28
+  trials of 312 ns, each from EN low with the bias starting, and the circuit reloaded for each
+  trial. The 30 samples filled the cores for the first 7 minutes of CI, so the power bench, the
+  longest, started late and CI took 31.4 minutes (2026-12-25). Fix: the bias starts from its
+  operating point with EN high, each trial is the one 61 ns decision cycle, and the plates' levels
+  are plain sources altered between trials. On six samples the trip points stayed within 0.03 mV
+  of the earlier bench's (`signoff sim signoff/zanrailsar.toml offset --corner tt --samples 6`),
+  at about 20 s a sample.
+
 ## Control logic
 
 - **The logic's drain capacitance was missing.** signoff simulated the logic from the kit's cell
@@ -371,11 +380,21 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   55 core-minutes over its 30 samples. Fix: each switch copy holds one MIM capacitor as large as
   the array, the operating points are moved with `alter` on plain sources, and the trip-point and
   settling transients use 0.1 ns steps (the same trip points within 0.02 mV): about 60 s.
+- **The hold pedestal against input held the switches' mismatch.** Five switch copies, one at
+  each input level, gave a pedestal that jumped by up to 0.7 mV from level to level, differently
+  in every sample (-2.0, -2.5, -2.1, -1.8, -2.5 mV in one tt sample); the model took it for
+  sampling distortion, up to 0.38 mV of share and about 1 dB of SNDR in some samples (the CI run of
+  2026-12-25). Cause: each copy draws its own mismatch. Fix: one switch takes the five levels in
+  turn: -2.42 to -2.56 mV in the same sample, smooth against input, a share of 0.03 mV.
+- **Missing codes at the ends of the ramp.** Every ss sample read one or two missing codes and an
+  INL up to 2.4 LSB from the model's ramp histogram. Cause: the ramp ended at +-1.01 VREF, inside
+  the full scale of about 1.02 VREF that the parasitic leaves, so the last codes were never hit.
+  Fix: the ramp spans +-1.05 VREF; the same samples read no missing code and an INL of 0.3 LSB.
 - **Noise runs made no plot.** The comparator run's `.save` line also limited `.noise`, which then
   saved nothing; and a noise run's spectra are in the plot before its current one. Fix: no
   `.save` in that run, and `setplot previous`.
 - **The MSB step takes the plate below ground.** The wake waveform (tt) shows the P plate falling
-  to -0.36 V for about 2 ns when B8 steps, before it settles near 0 V, because the bottom plates
+  to -0.38 V for about 2 ns when B8 steps, before it settles near 0 V, because the bottom plates
   of the groups that stay at VREF are dragged down with it through their drivers. The comparator's
   pair gates then see 2.2 V to their bulk for that time, above the 1.8 V devices' rating, and the
   switch's junctions conduct a little. No row sees it. The codes are right at every corner
