@@ -3,6 +3,8 @@
 #                   compiled for Icarus (dc8 and wake run it through d_cosim), the drawn comparator
 #   make dc8        the main job: the converter at typical on the eight DC inputs, printing codes
 #   make test       unit tests, then signoff run on each configuration (what CI runs)
+#   make tb, flow   the logic's Icarus benches; the logic through the stock OpenROAD flow
+#   make linearity, sweep, plots, figures   the model's longer records and the datasheet's plots
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

@@ -6,7 +6,7 @@ xswp VINP TOPP SAMPLE VDDA VSS tgate
 xswn VINN TOPN SAMPLE VDDA VSS tgate
 
 * DAC ARRAYS AND DRIVERS
-* B4 and B3 of each side track that side's input while sampling
+* B4 of each side tracks that side's input while sampling
 xarp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD cdac_array
 xarn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND cdac_array
 xdrp D_P8 D_P7 D_P6 D_P5 D_P4 D_P3 D_P2 D_P1 D_P0 VINP SAMPLE

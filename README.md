@@ -97,8 +97,8 @@ inputs -1.18 ... +1.18 V: 14, 161, 313, 461, 600, 744, 891, 1009 (ideal 8, 157, 
                  # errors; about 5 minutes, silent until signoff prints its result
     make test    # the tests, as CI runs them (.ci/run): build from source, unit tests,
                  # signoff run on each configuration in signoff/, then signoff/pending; about
-                 # 30 minutes on 8 cores (160 core-minutes), silent for most of that while
-                 # signoff runs the benches
+                 # 25 minutes on 8 cores (about 130 core-minutes), silent for most of that
+                 # while signoff runs the benches
 
 `make` alone builds what is built from source: the control logic (yosys to sky130_fd_sc_hd, its
 cell netlist for ngspice, and its RTL compiled for Icarus), the DAC array's netlist from its
