@@ -26,29 +26,27 @@ def last_count(log, pattern, what):
     return int(counts[-1])
 
 
-# ROUTING DRC
-# Detailed routing writes one "violation type:" entry for each marker and leaves the report
-# empty when clean, so the count is checked against the last summary in the route log.
-def drc_violations(report, route_log):
-    entries = len(re.findall(r"^\s*violation type:", report, re.M))
+# VIOLATIONS
+# Each report has one entry for each violation (a DRC marker, an antenna net) and is empty when
+# clean, so its count is checked against the last summary in the route log.
+def counted_violations(report, route_log, entry, summary, what):
+    entries = len(re.findall(entry, report, re.M))
     if report.strip() and entries == 0:
-        raise ReportError("DRC report has text but no violation entries")
-    summary = last_count(route_log, r"Number of violations = (\d+)\.", "DRC")
-    if entries != summary:
-        raise ReportError(f"DRC report lists {entries} violations, route log {summary}")
+        raise ReportError(f"{what} report has text but no violation entries")
+    logged = last_count(route_log, summary, what)
+    if entries != logged:
+        raise ReportError(f"{what} report lists {entries} violations, route log {logged}")
     return entries
 
 
-# ANTENNA
-# The antenna report has one "Net" entry for each violating net and is empty when clean.
+def drc_violations(report, route_log):
+    return counted_violations(report, route_log, r"^\s*violation type:",
+                              r"Number of violations = (\d+)\.", "DRC")
+
+
 def antenna_violations(report, route_log):
-    nets = len(re.findall(r"^Net\b", report, re.M))
-    if report.strip() and nets == 0:
-        raise ReportError("antenna report has text but no net entries")
-    summary = last_count(route_log, r"Found (\d+) net violations", "antenna")
-    if nets != summary:
-        raise ReportError(f"antenna report lists {nets} nets, route log {summary}")
-    return nets
+    return counted_violations(report, route_log, r"^Net\b", r"Found (\d+) net violations",
+                              "antenna")
 
 
 # SLACK

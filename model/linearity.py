@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-import argparse
-import datetime
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sar_model  # noqa: E402  (first: it holds numpy to one thread)
 import numpy as np  # noqa: E402
-from report import table, write_section  # noqa: E402
+from report import record_arguments, table, write_section  # noqa: E402
 
 CONVERSIONS = 2 ** 18
 DOC = "doc/model-linearity.md"
@@ -23,13 +21,7 @@ over-range and are left out. A code holds about 244 conversions, so DNL is resol
 
 
 def main():
-    parser = argparse.ArgumentParser(description="INL and DNL of the model from a ramp histogram")
-    parser.add_argument("params")
-    parser.add_argument("--command", default=None, help="the command to record")
-    parser.add_argument("--doc", default=DOC)
-    args = parser.parse_args()
-    command = args.command or "python3 model/linearity.py " + args.params
-    stamp = f"Command `{command}`, run on {datetime.date.today().isoformat()}."
+    args, stamp = record_arguments("INL and DNL of the model from a ramp histogram", "model/linearity.py", DOC)
     try:
         p = sar_model.load_parameters(args.params)
         dnl, inl, missing = sar_model.histogram_linearity(sar_model.ramp_codes(p, CONVERSIONS))

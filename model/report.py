@@ -1,3 +1,5 @@
+import argparse
+import datetime
 import os
 import re
 
@@ -24,3 +26,14 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def record_arguments(description, script, doc):
+    """The records' command line, and the stamp that names the run."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("params")
+    parser.add_argument("--command", default=None, help="the command to record")
+    parser.add_argument("--doc", default=doc)
+    args = parser.parse_args()
+    command = args.command or f"python3 {script} {args.params}"
+    return args, f"Command `{command}`, run on {datetime.date.today().isoformat()}."

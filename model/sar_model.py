@@ -108,12 +108,16 @@ def _parasitic(tree):
     return result
 
 
-def load_parameters(path):
+def read_text(path, what):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise ParameterError(f"cannot read parameter file {path}: {error.strerror}")
+        raise ParameterError(f"cannot read {what} {path}: {error.strerror}")
+
+
+def load_parameters(path):
+    text = read_text(path, "parameter file")
     try:
         tree = json.loads(text)
     except json.JSONDecodeError as error:
@@ -634,11 +638,7 @@ def histogram_linearity(codes):
 
 def read_inputs(path):
     """Differential inputs in volts: '.param vdK = X' lines, or one number a line."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ParameterError(f"cannot read inputs {path}: {error.strerror}")
+    text = read_text(path, "inputs")
     params = re.findall(r"^\.param\s+vd(\d+)\s*=\s*(\S+)\s*$", text, re.M | re.I)
     if params:
         found = {}

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-import argparse
-import datetime
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sar_model  # noqa: E402
-from report import table, write_section  # noqa: E402
+from report import record_arguments, table, write_section  # noqa: E402
 
 RECORD = 4096
 BINS = [3, 101, 501, 1001, 1501, 2007, 2047]
@@ -28,13 +26,7 @@ def point(p, signal_bin, dbfs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="SNDR of the model against frequency and level")
-    parser.add_argument("params")
-    parser.add_argument("--command", default=None, help="the command to record")
-    parser.add_argument("--doc", default=DOC)
-    args = parser.parse_args()
-    command = args.command or "python3 model/sweep.py " + args.params
-    stamp = f"Command `{command}`, run on {datetime.date.today().isoformat()}."
+    args, stamp = record_arguments("SNDR of the model against frequency and level", "model/sweep.py", DOC)
     try:
         p = sar_model.load_parameters(args.params)
     except sar_model.ParameterError as error:

@@ -35,7 +35,7 @@ set num_threads=1
 
 * TRIP POINT BY BISECTION
 * Over +-8 mV, 10 steps after the two end checks; every trial starts from the operating point
-* (0.1 ns steps read the same trip points as 0.05 ns within 0.02 mV).
+* (0.1 ns steps read the same trip points as 0.05 ns within 0.02 mV, on one tt sample).
 * Values kept across trials are string variables, because each tran opens a new plot.
 foreach cmv 0 0.2 0.4 0.65
   set lo = -8m

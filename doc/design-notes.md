@@ -390,6 +390,11 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   INL up to 2.4 LSB from the model's ramp histogram. Cause: the ramp ended at +-1.01 VREF, inside
   the full scale of about 1.02 VREF that the parasitic leaves, so the last codes were never hit.
   Fix: the ramp spans +-1.05 VREF; the same samples read no missing code and an INL of 0.3 LSB.
+- **A test timed the model in seconds.** The model's tests held one 4096-conversion record to
+  5 s of wall time; it failed at 6.7 s with the machine loaded (`make unit`, 2026-12-25). Cause:
+  a limit in seconds depends on the load, and the project holds limits by count. Fix: the test
+  was removed, and the command-line test in its place checks what the record prints (sndr_db and
+  dnl_max_lsb). The record's time is in the bench list instead.
 - **Noise runs made no plot.** The comparator run's `.save` line also limited `.noise`, which then
   saved nothing; and a noise run's spectra are in the plot before its current one. Fix: no
   `.save` in that run, and `setplot previous`.
