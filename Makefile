@@ -25,12 +25,15 @@ $(LOGIC)/tt.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 $(LOGIC)/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys $(LOGIC)/tt.lib
 	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -s rtl/synth.ys
 
-$(LOGIC)/sar_ctrl.spice: $(LOGIC)/sar_ctrl.json rtl/netlist2spice.py
-	$(PYTHON) rtl/netlist2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+$(LOGIC)/sar_ctrl.spice: $(LOGIC)/sar_ctrl.json rtl/netlist2spice.py rtl/sar_ctrl.sv
+	$(PYTHON) rtl/netlist2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice rtl/sar_ctrl.sv sar_ctrl $@
+
+# The kit's functional models stand for its clock gate in Icarus.
+KIT_VERILOG := -DFUNCTIONAL -DUNIT_DELAY= -l $(HD)/verilog/primitives.v -l $(HD)/verilog/sky130_fd_sc_hd.v
 
 $(LOGIC)/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(KIT_VERILOG)
 
 # The DAC array is typed out by its generator; the output is committed beside it.
 spice/cdac_array.spice: spice/gen_cdac.py

@@ -1,15 +1,8 @@
-powerdown: supply currents after EN falls in mid-conversion (plan's review, R10)
-* The whole converter with its control logic as cell transistors, converting a +0.9 V
-* differential input (through 50 ohm); EN rises at 100 ns and falls at 1.1 us, in the middle of
-* the first conversion's decisions (1 ns edges, 50 ohm). Currents are averaged over the last
-* 500 ns of 3 us, from a transient (never .op).
-* Prints i_vdda_ua, i_vddd_ua, i_vref_ua, and the top plates' extremes after EN falls:
-* top_max_v and top_min_v, with top_over_v (above VDDA) and top_under_v (below VSS; both 0 when
-* within the rails).
-* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
-* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
-* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
-* ss and ff (a stuck power-down flop, an eleventh decision).
+powerdown: supply currents after EN falls in mid-conversion
+* EN rises at 100 ns and falls at 1.1 us, in the first conversion's decisions, with CLK running.
+* Currents are averaged over the last 500 ns of a transient, never from .op.
+* chgtol 1e-15 C, below the default 1e-14 C, which exceeds the whole charge of a logic cell's
+* internal node: at the default, flip-flops of the logic mis-captured at ss and ff.
 .option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -44,6 +37,7 @@ let vdd = vecmax(v(vdda))
 let ida = -ia * 1e6
 let idd = -id * 1e6
 let idr = -ir * 1e6
+let itot = ida + idd + idr
 let tmax = pmax
 if nmax > pmax
   let tmax = nmax
@@ -63,6 +57,7 @@ end
 echo "i_vdda_ua = $&ida"
 echo "i_vddd_ua = $&idd"
 echo "i_vref_ua = $&idr"
+echo "i_total_ua = $&itot"
 echo "top_max_v = $&tmax"
 echo "top_min_v = $&tmin"
 echo "top_over_v = $&over"

@@ -23,10 +23,31 @@ module sar_ctrl #(
   // 15 output, with the bottom plates already back at VREF. The plates return one cycle before
   // tracking so that the sampling switch never closes onto a plate that is still moving.
 
+  // CLOCK GATE
+  // EN drives the kit gate's enable directly. Its latch is transparent only while CLK is low, so
+  // an EN edge has half a cycle to settle before a CLK edge can pass and no runt pulse reaches
+  // the registers. In power-down no register clock toggles.
+  logic gclk;
+
+  sky130_fd_sc_hd__dlclkp_4 run_gate (.GCLK(gclk), .GATE(EN), .CLK(CLK));
+
+  // RESET
+  // EN resets every register on its level, as the kit's flops do. An RTL simulator resets on the
+  // edge alone, and with EN low from time 0 the gated clock gives it no edge either, so in
+  // simulation the reset line is held high for the first picosecond.
+  logic rst_n;
+`ifdef SYNTHESIS
+  assign rst_n = EN;
+`else
+  logic powered = 1'b0;
+  initial #0.001 powered = 1'b1;
+  assign rst_n = EN | !powered;
+`endif
+
   // RESET RELEASE
   logic sync1, run;
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
       sync1 <= 1'b0;
       run   <= 1'b0;
     end else begin
@@ -49,8 +70,8 @@ module sar_ctrl #(
   wire track_next = (cnt_next <= 4'd4);
   wire decide_next = (cnt_next >= 4'd5) && (cnt_next <= 4'd14);
 
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
       cnt     <= 4'd4;
       wake    <= WakeBits'(WAKE_CYCLES - 1);
       SAMPLE  <= 1'b0;
@@ -86,14 +107,14 @@ module sar_ctrl #(
     end
   end
 
-  // Set on the falling edge, so that the AND with the high half of CLK cannot glitch.
-  always_ff @(negedge CLK or negedge EN) begin
-    if (!EN) eq_en <= 1'b0;
+  // Set on the falling edge, so that the AND with the high half of the clock cannot glitch.
+  always_ff @(negedge gclk or negedge rst_n) begin
+    if (!rst_n) eq_en <= 1'b0;
     else eq_en <= run && decide_next;
   end
 
-  // lclk_en changes while CLK is high, eq_en while it is low: neither gate can glitch.
-  assign LCLK = lclk_en & ~CLK;
-  assign EQR  = eq_en & CLK;
+  // lclk_en changes while the clock is high, eq_en while it is low: neither gate can glitch.
+  assign LCLK = lclk_en & ~gclk;
+  assign EQR  = eq_en & gclk;
 
 endmodule

@@ -4,6 +4,9 @@ out="${1:-${SIGNOFF_DIR:-build/tb}}"   # logs and compiled benches
 mkdir -p "$out" || exit 1
 rtl=rtl/sar_ctrl.sv
 model=tb/sar_analog.sv
+# the kit's functional models stand for its clock gate
+kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cells="-DFUNCTIONAL -DUNIT_DELAY= -l $kit/primitives.v -l $kit/sky130_fd_sc_hd.v"
 
 # Prints the count that a log ends with, or fails.
 final_count() {
@@ -22,7 +25,7 @@ failures=0
 for wake in 6 8 13; do
   name="$out/bench_wake$wake"
   iverilog -g2012 -Wall -P sar_ctrl_tb.WAKE_CYCLES=$wake -o "$name.vvp" \
-    tb/sar_ctrl_tb.sv $model $rtl || exit 1
+    tb/sar_ctrl_tb.sv $model $rtl $cells || exit 1
   vvp -n "$name.vvp" > "$name.log" 2>&1 || { tail -5 "$name.log" >&2; exit 1; }
   grep -E "^FAIL" "$name.log" | head -10
   grep -E "^(WAKE_CYCLES|failed checks)" "$name.log"
@@ -32,7 +35,7 @@ done
 
 # RESET TEST
 name="$out/reset"
-iverilog -g2012 -Wall -o "$name.vvp" tb/sar_ctrl_reset_tb.sv $model $rtl || exit 1
+iverilog -g2012 -Wall -o "$name.vvp" tb/sar_ctrl_reset_tb.sv $model $rtl $cells || exit 1
 vvp -n "$name.vvp" > "$name.log" 2>&1 || { tail -5 "$name.log" >&2; exit 1; }
 grep -E '^(UNKNOWN|ERROR|[0-9]+ (checks|unknown))' "$name.log" | head -20
 unknown=$(final_count "$name.log" unknown_outputs) || exit 1

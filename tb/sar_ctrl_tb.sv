@@ -74,9 +74,9 @@ module sar_ctrl_tb;
   endfunction
 
   // FAILURES
-  typedef enum int {CODE, CYCLE_MAP, WAKE, RESET} check_kind;
+  typedef enum int {CODE, CYCLE_MAP, WAKE, RESET, GATE} check_kind;
   int failures = 0;
-  int failed[4] = '{0, 0, 0, 0};
+  int failed[5] = '{0, 0, 0, 0, 0};
 
   task automatic fail(input check_kind kind, input string what);
     failures++;
@@ -115,8 +115,8 @@ module sar_ctrl_tb;
     if (dout !== '0) fail(RESET, $sformatf("%s: DOUT %0d, expected 0", where, dout));
   endtask
 
-  // The RTL has no initial values, and with EN low from time 0 its flops are reset by the first
-  // CLK edges (EQR's by the first falling one), so the reset values are checked from 100 ns.
+  // The RTL has no initial values. With EN low from time 0 its flops are reset 1 ps in; the reset
+  // values are checked from 100 ns.
   bit armed = 1'b0;
   initial #100 armed = 1'b1;
 
@@ -199,6 +199,23 @@ module sar_ctrl_tb;
     pending = 1'b0;
     #0.001;
     check_reset("1 ps after EN fell");
+  end
+
+  // CLOCK GATE
+  // No register clock edge while EN is low. Every CLK rising edge passes once EN has been high
+  // through a low half of CLK, where the gate's latch is open.
+  realtime en_rose = 0.0, clk_fell = 0.0;
+  always @(posedge en) en_rose = $realtime;
+  always @(negedge clk) clk_fell = $realtime;
+
+  always @(posedge dut.gclk)
+    if (en !== 1'b1) fail(GATE, "register clock edge with EN low");
+
+  always @(posedge clk) begin
+    if (en === 1'b1 && clk_fell > en_rose) begin
+      #0.1;
+      if (dut.gclk !== 1'b1) fail(GATE, "CLK edge held back with EN high");
+    end
   end
 
   // SEQUENCING
@@ -326,8 +343,9 @@ module sar_ctrl_tb;
     $display({"WAKE_CYCLES %0d: %0d codes checked (%0d DC, %0d on the sine), %0d wakes, first DRDY",
               " expected on edge %0d after EN"}, WAKE_CYCLES, conversions, dc_conversions,
              sine_conversions, wakes, FIRST_DRDY);
-    $display("failed checks: %0d codes, %0d cycle map, %0d wake length, %0d reset values",
-             failed[CODE], failed[CYCLE_MAP], failed[WAKE], failed[RESET]);
+    $display({"failed checks: %0d codes, %0d cycle map, %0d wake length, %0d reset values, %0d",
+              " clock gate"}, failed[CODE], failed[CYCLE_MAP], failed[WAKE], failed[RESET],
+             failed[GATE]);
     $display("failures = %0d", failures);
     $finish;
   end

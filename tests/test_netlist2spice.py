@@ -35,6 +35,26 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(self.lines[2], "x1 n5 A1 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__nand2_1")
         self.assertEqual(self.lines[3], ".ends top")
 
+    def test_ports_follow_the_rtl(self):
+        with open(os.path.join(CASES, "top.sv")) as f:
+            order = n2s.rtl_port_order(f.read(), "top")
+        self.assertEqual(order, ["Y", "A"])
+        lines = n2s.convert(load("two.json"), self.orders, "top", order).splitlines()
+        self.assertEqual(lines[0], ".subckt top Y A1 A0 VDDD VSS")
+
+    def test_named_internal_net(self):
+        lines = n2s.convert(load("named.json"), self.orders, "top").splitlines()
+        self.assertEqual(lines[1], "x0 A0 VSS VSS VDDD VDDD mid sky130_fd_sc_hd__inv_1")
+        self.assertEqual(lines[2], "x1 mid A1 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__nand2_1")
+
+    def test_port_name_wins_and_clashing_name_is_dropped(self):
+        nets = {"Y": {"hide_name": 0, "bits": [4]}, "alias": {"hide_name": 0, "bits": [4]},
+                "b": {"hide_name": 0, "bits": [6, 7]}, "b0": {"hide_name": 0, "bits": [8]},
+                "bad.name": {"hide_name": 0, "bits": [9]}}
+        named = n2s.name_internal_nets(nets, {4: "Y"})
+        self.assertEqual(named, {4: "Y", 6: "b0", 7: "b1"})
+
+
 class MustFail(unittest.TestCase):
     def setUp(self):
         with open(os.path.join(CASES, "cells.spice")) as f:
@@ -53,6 +73,14 @@ class MustFail(unittest.TestCase):
         with self.assertRaises(ValueError):
             n2s.convert(load("tied_output.json"), self.orders, "top")
 
+    def test_rtl_ports_differ(self):
+        with self.assertRaises(ValueError):
+            n2s.convert(load("two.json"), self.orders, "top", ["Y", "A", "B"])
+
+    def test_rtl_without_the_module(self):
+        with self.assertRaises(ValueError):
+            n2s.rtl_port_order("module other (input logic A);\nendmodule\n", "top")
+
     def test_missing_module(self):
         with self.assertRaises(ValueError):
             n2s.convert(load("two.json"), self.orders, "nosuch")
@@ -66,7 +94,8 @@ class MustFail(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             out = os.path.join(d, "out.spice")
             r = subprocess.run([sys.executable, os.path.join(ROOT, "rtl", "netlist2spice.py"),
-                                netlist, os.path.join(CASES, "cells.spice"), "top", out],
+                                netlist, os.path.join(CASES, "cells.spice"),
+                                os.path.join(CASES, "top.sv"), "top", out],
                                capture_output=True, text=True)
             if not os.path.exists(out):
                 return r.returncode, None

@@ -284,6 +284,30 @@ Open points of the switch:
   1950 um2. Fix: 32, which ends at 44 % (`make flow`). The timing run warned that EN had no input
   delay (its maximum delay bounded it); it now has a zero input delay on CLK.
 
+- **22 uA on VDDD in power-down at ff (review R27).** With EN low and CLK running, the 43
+  flip-flops were held in reset but their clock pins toggled: 22.2 uA at ff, 105 C, against
+  0.05 uA with CLK stopped. Fix: the kit's integrated clock gate sky130_fd_sc_hd__dlclkp_4 on EN
+  clocks every register. Its latch is transparent while CLK is low, so an EN edge anywhere in the
+  cycle gives no runt pulse. VDDD in power-down at ff is now 0.42 uA, and VDDA, VDDD and VREF
+  together 0.44 uA (`signoff sim signoff/zanrailsar.toml powerdown --corner ff`, 2026-12-26;
+  project row powerdown_total_ua, at most 1 uA). The clock_gate bench drives the logic as
+  extracted cells with EN edges at four CLK phases each way: no runt pulse, no clock edge while
+  EN is low, and the reset released on the second CLK edge after EN at every phase (tt,
+  2026-12-26).
+- **The reset moved with the gate.** With the registers on the gated clock, EN low from time 0
+  gives an RTL simulator neither a reset edge nor a clock edge, so every flop stayed unknown in
+  the d_cosim benches. Fix: outside synthesis the reset line is held low for the first
+  picosecond. Synthesis and the cell netlists see the plain `rst_n = EN`.
+- **The clock gate bench read 10.9 uA of VDDD in power-down.** Its first run connected the logic's
+  subcircuit in the order of yosys's port list, which changed when the gate was added, so CLK
+  drove a data input. Fix: rtl/netlist2spice.py writes the subcircuit's ports in the order of the
+  RTL module's header and fails if the two lists differ (tests/test_netlist2spice.py).
+- **DOUT behind a second gate was dropped.** Gating the ten DOUT registers with a clock gate that
+  opens once a conversion would save part of their clock power while converting, but in the cell
+  bench the gated clock arrived after the data from the ungated registers changed, a hold race
+  that only a balanced clock tree removes. The registers that load once a conversion stay on the
+  run clock.
+
 ## Comparator layout
 
 The preamp and the latch are drawn by `make layout`. `layout/place.py` reads each cell's netlist,
