@@ -1,10 +1,3 @@
-# zanrailsar: build, tests and benches.
-#   make            build everything that is built from source: the control logic as cells and
-#                   compiled for Icarus (dc8 and wake run it through d_cosim), the drawn comparator
-#   make dc8        the main job: the converter at typical on the eight DC inputs, printing codes
-#   make test       unit tests, then signoff run on each configuration (what CI runs)
-#   make tb, flow   the logic's Icarus benches; the logic through the stock OpenROAD flow
-#   make linearity, sweep, plots, figures   the model's longer records and the datasheet's plots
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -74,7 +67,8 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 dc8: all
-	signoff sim signoff/zanrailsar.toml dc8 --corner tt
+	signoff sim signoff/zanrailsar.toml dc8 --corner tt --out build/dc8
+	@cat build/dc8/spec/dc8/tt/post.log
 
 # every configuration in signoff/ (the locked limits file is included by its configuration)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -87,6 +81,13 @@ test: all unit signoff
 
 clean:
 	rm -rf build
+
+# RESULT TABLES
+# The README's and the datasheet's tables from the last `make test` (or `.ci/run`) in this tree.
+.PHONY: tables
+tables:
+	$(PYTHON) doc/tables.py --run signoff/zanrailsar.toml=build/signoff/zanrailsar/spec/values.csv \
+		--run signoff/comparator.toml=build/signoff/comparator/spec/values.csv README.md doc/datasheet.md
 
 # MODEL RECORDS
 # Too long for CI: each writes its results, failures included, into doc/. The plots need
@@ -102,8 +103,14 @@ linearity:
 sweep:
 	$(ONE_THREAD) $(PYTHON) model/sweep.py $(PARAMS) --command "make sweep PARAMS=$(PARAMS)"
 
-plots: $(PARAMS)
+plots: $(PARAMS) matplotlib
 	$(ONE_THREAD) $(PLOT_PYTHON) model/plots.py $(PARAMS)
+
+# Debian's package when the plotting Python lacks it
+.PHONY: matplotlib
+matplotlib:
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
+		{ apt-get update -qq && apt-get install -y -qq python3-matplotlib; }
 
 # DATASHEET FIGURES
 # The model's plots from the tt block runs, the wake waveform from the transistors at tt and the
@@ -120,5 +127,5 @@ $(MODEL_TT): | all
 $(WAKE_TT): | all
 	signoff sim signoff/zanrailsar.toml wake --corner tt
 
-doc/wake.png: $(WAKE_TT) benches/wake_plot.py
+doc/wake.png: $(WAKE_TT) benches/wake_plot.py | matplotlib
 	$(PLOT_PYTHON) benches/wake_plot.py $< $@

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""dc8.py: the dc8 bench's figures from its eight codes.
-
-The deck prints code_1 .. code_8, one a conversion, for the inputs vd1 .. vd8 of
-tests/cases/dc8/inputs.spice. The ideal line is code = 512 + 512 Vd / VREF (VREF = 1.2 V);
-a SAR code c covers the inputs from c to c + 1 on that line, so its error is
-(c + 0.5) - ideal(Vd).
-
-    tue_lsb      largest |error| from the ideal line (gain and offset errors included)
-    fit_err_lsb  largest |residual| from the least-squares line through (Vd, c + 0.5)
-    gain_err_pct the fitted slope against the ideal one, in percent
-    offset_lsb   the fitted line's error at Vd = 0
-
-usage: dc8.py [RUN_LOG [INPUTS]]   (default: $SIGNOFF_DIR/run.log, tests/cases/dc8/inputs.spice)
-Exits non-zero, printing no figure, when the log or the inputs are missing or garbled.
-"""
 import os
 import re
 import sys
@@ -94,6 +79,21 @@ def figures(vds, codes):
     }
 
 
+def words(vds, codes, result):
+    """The codes and figures in plain sentences, for `make dc8`."""
+    lines = []
+    for vd, code in zip(vds, codes):
+        error = code + 0.5 - ideal(vd)
+        lines.append(f"Input {vd:+.3f} V: code {code}, {ideal(vd) - 0.5:.2f} on the ideal line, "
+                     f"error {error:+.2f} LSB.")
+    lines.append(f"The largest error from the ideal line is {result['tue_lsb']:.2f} LSB, gain and "
+                 "offset included.")
+    lines.append(f"The largest error from the best straight line is {result['fit_err_lsb']:.2f} LSB.")
+    lines.append(f"The gain error is {result['gain_err_pct']:+.2f} % and the offset "
+                 f"{result['offset_lsb']:+.2f} LSB.")
+    return lines
+
+
 def main(argv):
     log = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log")
     inputs = argv[2] if len(argv) > 2 else DEFAULT_INPUTS
@@ -106,6 +106,8 @@ def main(argv):
     except (OSError, BadInput) as e:
         print(f"dc8.py: {e}", file=sys.stderr)
         return 1
+    for line in words(vds, codes, result):
+        print(line)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0

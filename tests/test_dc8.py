@@ -97,6 +97,14 @@ class MustFail(unittest.TestCase):
         self.assertEqual(r.returncode, 0)
         self.assertIn("tue_lsb = 0.5000", r.stdout)
 
+    def test_words_give_each_code_and_its_error(self):
+        codes = [256, 510, 768]
+        lines = dc8.words(V3, codes, dc8.figures(V3, codes))
+        self.assertEqual(lines[0], "Input -0.600 V: code 256, 255.50 on the ideal line, error +0.50 LSB.")
+        self.assertEqual(lines[1], "Input +0.000 V: code 510, 511.50 on the ideal line, error -1.50 LSB.")
+        self.assertIn("ideal line is 1.50 LSB", lines[3])
+        self.assertFalse(any("=" in line for line in lines))
+
     def test_cli_garbled_log_prints_no_figure(self):
         r = self.cli(os.path.join(CASES, "run_garbled.log"))
         self.assertNotEqual(r.returncode, 0)
