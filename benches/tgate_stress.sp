@@ -1,4 +1,4 @@
-tgate_stress: bootstrapped switch, largest voltage across device terminals on a 490 kHz tone
+tgate_stress: bootstrapped switch, largest voltage across device terminals and largest junction forward bias on a 490 kHz tone
 .option method=gear
 
 * SUPPLIES
@@ -22,7 +22,9 @@ cwire out 0 60f
 cpre out 0 0.2p
 
 * DC SIDE at 1.2 V
-vdc dc_src 0 1.2
+* dc_in is swept below VSS for the inputs' absolute rating (--at dc_in=...)
+.param dc_in=1.2
+vdc dc_src 0 {dc_in}
 rdc dc_src ind 50
 xswd ind outd sample vdda 0 tgate
 xdacd 0 0 0 0 0 0 0 0 0 ind sample c8 c7 c6 c5 c4 c3 c2 c1 c0 cd vref vdda 0 cdac_drv
@@ -33,6 +35,8 @@ cpred outd 0 0.2p
 .include $ROOT/benches/sample_buffer.spice
 
 .save v(in) v(out) v(ind) v(outd) v(vdda) v(xsw.g) v(xswd.g) v(xsw.ct) v(xswd.ct) v(xsw.cb) v(xswd.cb) v(xsw.x) v(xswd.x) v(xsw.n1) v(xswd.n1) v(xsw.bst) v(xswd.bst) v(xsw.bstb) v(xswd.bstb) v(xsw.bstd) v(xswd.bstd) v(xsw.sb) v(xswd.sb) v(xsw.tgn) v(xswd.tgn) v(xsw.tgp) v(xswd.tgp)
+.save v(xsw.s) v(xsw.d1) v(xsw.d2) v(xsw.d3) v(xsw.sd) v(xsw.sdb) v(xsw.bstx) v(xsw.b1) v(xsw.t1) v(xswd.s) v(xswd.d1) v(xswd.d2) v(xswd.d3) v(xswd.sd) v(xswd.sdb) v(xswd.bstx) v(xswd.b1) v(xswd.t1)
+.save v(xsw.dp1) v(xsw.dp2) v(xsw.dp3) v(xsw.dp4) v(xsw.dn1) v(xsw.dn2) v(xsw.dn3) v(xsw.dn4) v(xsw.bp) v(xswd.dp1) v(xswd.dp2) v(xswd.dp3) v(xswd.dp4) v(xswd.dn1) v(xswd.dn2) v(xswd.dn3) v(xswd.dn4) v(xswd.bp)
 
 .control
 set num_threads=1
@@ -105,11 +109,52 @@ let stress[53] = vecmax(abs(v(xswd.ct) - v(xswd.cb)))
 let worst = vecmax(stress)
 echo "switch_stress_v = $&worst"
 
+* DC SIDE ALONE
+let dcside = vecmax(stress[27,53])
+let dclevel = mean(v(ind))
+echo "switch_stress_dc_v = $&dcside"
+echo "dc_input_v = $&dclevel"
+
 * JUNCTIONS
 * The switch gate over its bulk and the bootstrap n-well over the substrate, for the record
 let gatebulk = vecmax(v(xswd.g))
 let well = vecmax(v(xswd.ct))
 echo "gate_bulk_v = $&gatebulk"
 echo "well_v = $&well"
+
+* JUNCTION FORWARD BIAS
+* n+ below VSS, p+ above VDDA, p+ above the ct n-well, and the ct n-well below VSS
+let junction = 0
+set junction_at = none
+foreach node in out ind outd xsw.sb xsw.s xsw.dn1 xsw.dn2 xsw.dn3 xsw.dn4 xsw.d1 xsw.d2 xsw.d3 xsw.sd xsw.sdb xsw.bst xsw.bstb xsw.bstx xsw.bstd xsw.tgn xsw.tgp xsw.cb xsw.x xsw.n1 xsw.g xsw.ct xswd.sb xswd.s xswd.dn1 xswd.dn2 xswd.dn3 xswd.dn4 xswd.d1 xswd.d2 xswd.d3 xswd.sd xswd.sdb xswd.bst xswd.bstb xswd.bstx xswd.bstd xswd.tgn xswd.tgp xswd.cb xswd.x xswd.n1 xswd.g xswd.ct
+  let forward = vecmax(0 - v($node))
+  if forward > junction
+    let junction = forward
+    set junction_at = "$node below VSS"
+  end
+end
+foreach node in out ind outd xsw.sb xsw.s xsw.dp1 xsw.dp2 xsw.dp3 xsw.dp4 xsw.bp xsw.d1 xsw.d2 xsw.d3 xsw.sd xsw.sdb xsw.b1 xsw.bst xsw.bstb xsw.bstx xsw.bstd xsw.t1 xsw.tgn xsw.tgp xswd.sb xswd.s xswd.dp1 xswd.dp2 xswd.dp3 xswd.dp4 xswd.bp xswd.d1 xswd.d2 xswd.d3 xswd.sd xswd.sdb xswd.b1 xswd.bst xswd.bstb xswd.bstx xswd.bstd xswd.t1 xswd.tgn xswd.tgp
+  let forward = vecmax(v($node) - v(vdda))
+  if forward > junction
+    let junction = forward
+    set junction_at = "$node above VDDA"
+  end
+end
+foreach node vdda xsw.g xsw.x
+  let forward = vecmax(v($node) - v(xsw.ct))
+  if forward > junction
+    let junction = forward
+    set junction_at = "$node above the xsw.ct n-well"
+  end
+end
+foreach node vdda xswd.g xswd.x
+  let forward = vecmax(v($node) - v(xswd.ct))
+  if forward > junction
+    let junction = forward
+    set junction_at = "$node above the xswd.ct n-well"
+  end
+end
+echo "switch_junction_v = $&junction"
+echo "switch junction worst at $junction_at"
 .endc
 .end

@@ -8,19 +8,30 @@ xi2p s sb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 xi2n s sb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BOOST DELAY
-* Four long-channel inverters, each loaded by a MOS capacitor, hold the boost back while the
-* plain gate pulls the plate to the new input (about 10 ns at ff, more at ss)
-xd1p d1 s VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1n d1 s VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc1 VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2n d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2 VSS d2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3p d3 d2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3n d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc3 VSS d3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4p sd d3 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd4n sd d3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Four current-starved inverters, each loaded by a MIM capacitor, hold the boost back while the
+* plain gate pulls the plate to the new input (16 ns at ff, 25 ns at tt, 44 ns at ss). Only short
+* devices switch, because a long channel cut off by a fast edge dumps its charge into its drain:
+* long inverters driven by s kicked d1 0.59 V below VSS at every hold.
+xd1s dp1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p d1 s dp1 VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n d1 s dn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1t dn1 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd1 d1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xd2s dp2 VSS VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p d2 d1 dp2 VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2n d2 d1 dn2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2t dn2 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd2 d2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xd3s dp3 VSS VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p d3 d2 dp3 VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n d3 d2 dn3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3t dn3 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd3 d3 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xd4s dp4 VSS VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p sd d3 dp4 VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4n sd d3 dn4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4t dn4 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd4 sd VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xsdp sdb sd VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsdn sdb sd VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -33,8 +44,9 @@ xb3p bstb bst VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 p
 xb3n bstb bst VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bstd releases cb about 1 ns (ff) after the kick, once g is up and xmib holds cb at IN. Released
 * sooner, cb follows ct down while g takes its charge, to -0.45 V, and bst sits 2.35 V above it.
-* The slow PMOS delays only that edge; cb is tied down again at once after the hold edge.
-xb4p bstx bstb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The starved PMOS delays only that edge; cb is tied down again at once after the hold edge.
+xb4s bp VSS VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4p bstx bstb bp VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc4 VSS bstx VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb4n bstx bstb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb5p bstd bstx VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,20 +69,31 @@ xpp OUT tgp IN VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48
 * BOOTSTRAP
 * Capacitor top ct and bottom cb. In hold ct is charged to VDDA and cb sits at VSS; in track cb
 * follows IN and ct drives the switch gate g. The PMOS devices on ct share one n-well tied to ct.
-xcap ct cb sky130_fd_pr__cap_mim_m3_1 W=17 L=17                  ; 0.6 pF, boost 0.9 of VDDA
+* ct sits one boost above cb, so it is below VDDA by the boost's loss whenever the input is near
+* 0 V, and xmc's VDDA diffusion in the ct n-well is then forward-biased. 0.6 pF lost 0.3 V at ff.
+xcap ct cb sky130_fd_pr__cap_mim_m3_1 W=21 L=21                  ; 0.9 pF, boost 0.89-0.92 of VDDA
 xwell VSS ct sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32   ; ct n-well
 xmc VDDA g ct ct sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg g x ct ct sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The x pull-up must turn xmg off within the hold edge; the kick outweighs it about 5 to 1
-xmxp x g ct ct sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The x pull-up must turn xmg off within the hold edge, and is hvt because an lvt one leaked
+* 0.5 uA from ct at ff, which took 0.25 V off the boost over a track
+xmxp x g ct ct sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxs x bst cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxg x g cb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib IN g cb VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb0 cb bstd VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     ; holds cb while g takes its charge from ct
+* cb held while g takes its charge from ct at the kick. 6 um as two devices: one nfet_01v8 of
+* W = 6 um, nf = 3 at L = 0.15 um stops ngspice (u0 not positive).
+xmb0 cb bstd VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmb2 cb bstd VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cb is tied down from the hold edge on, so that the charge g draws from ct through xmg while
+* it falls cannot pull cb below VSS and the ct n-well below VDDA when the input is near 0 V
+xmb1 cb sb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * gate discharge
-* The cascode keeps the pull-down's drain below VDDA while g sits at IN plus the boost
+* The cascode keeps the pull-down's drain below VDDA while g sits at IN plus the boost. It is
+* 8 um so that g follows n1 down at the hold edge: at 4 um g stood 1.92 V above n1 at tt.
 xmgc g VDDA n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmgc2 g VDDA n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmgd n1 sb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * g held at VSS until the boost, since the plate's swing would couple it up
 xmgh n1 bstb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

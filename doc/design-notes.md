@@ -54,17 +54,55 @@ unless named extracted, and the notes on the front end were made before the comp
   load, and the cb pull-down is 4 um, so cb stays within 0.12 V of VSS until g is up: 1.89 V at
   tt, 1.93 V at ss, 1.94 V at ff (tgate_stress). The bench's list of device pairs had cb against
   bstb, which no device joins once the pull-down moved to bstd; it now holds cb against bstd.
+- **Boost delay kicked below VSS at every hold (review R29).** The first node of the delay, d1,
+  went 0.55-0.59 V below VSS for about 1 ns at each hold edge at tt and ff. Cause: the
+  long-channel inverters switched on the fast edge of s, and a long channel cut off by a fast
+  edge dumps its charge into its drain, here onto a small MOS load. Fix: current-starved
+  inverters, in which only short devices switch and long always-on devices set the current,
+  each loaded by a 4x4 um MIM capacitor. d1 now stays within 11 mV of VSS, and the boost follows
+  SAMPLE by 16 ns at ff, 25 ns at tt and 44 ns at ss (waveforms of tgate_stress runs).
+- **Bottom plate below VSS at the hold (review R29).** With an input near 0 V, cb went 0.53 V
+  below VSS at the hold edge and ct 0.72 V below VDDA, which forward-biases xmc's VDDA diffusion
+  in the ct n-well. Cause: while g falls it draws charge from ct through xmg until x turns xmg
+  off, and nothing held cb once the input side had let go. Fix: a tie-down on sb (xmb1) from the
+  hold edge on. At 1 um it still left cb at -0.17 V and ct 0.38 V below VDDA at tt; it is 4 um.
+- **Boost drooped over the track at ff.** The boosted gate fell 0.25 V over a track at ff, so
+  that when cb returned to VSS, ct sat 0.56 V below VDDA (development run of tgate_stress, ff).
+  Cause: the x pull-up, an lvt PMOS with its gate at ct, leaked 0.5 uA from ct through x into cb
+  at 105 C (device currents of a single switch at ff). Fix: pfet_01v8_hvt 1/0.15 um, which also
+  keeps the pull-up's strength for the hold edge.
+- **Boost loss forward-biased the ct n-well.** With 0.6 pF, the charge that g takes at each
+  kick left ct 0.33 V below VDDA at ff after a 1.2 V track. Cause: ct sits one boost above cb,
+  and the boost is short of VDDA by VDDA Cg / (C + Cg). Fix: 0.9 pF (21x21 um).
+- **Gate over the discharge node at the hold edge.** With the larger capacitor, g stood 1.92 V
+  above n1 at tt, since n1 fell faster than g could follow through the cascode (development run
+  of tgate_stress, tt). Fix: the cascode doubled to 8 um (1.83 V).
+- **Kick stress with the hvt pull-up.** The hvt x pull-up is stronger at the kick and cb dipped
+  to -0.05 V against bstd at 1.9 V: 1.957 V at ff (development run of tgate_stress, ff). Fix:
+  the cb pull-down on bstd widened from 4 to 6 um (1.940 V). It is two devices, since one
+  nfet_01v8 of W = 6 um, nf = 3 at L = 0.15 um stops ngspice (u0 not positive).
 
 Open points of the switch:
 
-- The switch gate reaches 2.83 V over its bulk at ff, and the ct n-well 2.83 V over the
-  substrate. The row switch_stress_v counts gate, drain and source pairs, because across an
+- The switch gate reaches 2.89 V over its bulk at ff, and the ct n-well 2.89 V over the
+  substrate (tgate_stress, ff, 2026-12-26, with the 0.9 pF capacitor). The row switch_stress_v counts gate, drain and source pairs, because across an
   inverted channel the oxide sees Vgs; the n-well junction is rated far above 3 V.
-- B4 moves 27-29 mV between SAMPLE falling and the switch turning off (hold_step, tt, ss, ff).
-  Most of it is the input itself: while g falls, ct is pulled down through xmg and cb draws its
-  charge from IN, which dips by about 30 mV behind its 50 ohm. The dip is common to both sides
-  and the held transfer stays linear (sampling_hd3_dbc -81.6 dBc or below at every corner), but with a
-  moving input the dip's timing could matter; the model is to take it from hold_step.
+- Inputs below VSS have no margin at ff. With the DC side of tgate_stress held at a level
+  (`signoff sim signoff/zanrailsar.toml tgate_stress --corner ff --at dc_in=0,-0.01,-0.02,-0.03,-0.04`,
+  2026-12-26) the switch reads 1.951 V at 0 V, 1.961, 1.972, 1.982 and 1.993 V down to -0.04 V,
+  and 2.003 V at -0.05 V: about 1.05 V a volt, so the rating is reached at 0 V at ff. At tt
+  (`--corner tt --at dc_in=-0.1,-0.14`) it reads 1.963 and 2.005 V, which puts the rating at
+  about -0.09 V. ss was not run. The pair
+  was not split out in these runs; the plain gate's off devices, with a gate at a rail, are the
+  likely ones.
+- B4 moves 30-37 mV between SAMPLE falling and the switch turning off (hold_step, tt, ss, ff,
+  2026-12-26; 27-29 mV before the cb tie-down). Most of it is the input itself: while g falls,
+  ct is pulled down through xmg and cb draws its charge from IN, which dips behind its 50 ohm,
+  and the tie-down on sb now also draws on IN through xmib until g is down. The dip is common to
+  both sides and the held transfer stays linear (sampling_hd3_dbc -103.6 dBc at tt, -113.5 dBc
+  at ss, -107.2 dBc at ff), but with a moving input the dip's timing could matter; the model is
+  to take it from hold_step. The switch now opens 212-245 ps after SAMPLE at tt (202-225 ps
+  before), which the model's sampling instant must follow.
 
 ## DAC and drivers
 
