@@ -58,6 +58,12 @@ doc/comparator_layout.png: $(LAYOUT)/preamp.gds $(LAYOUT)/latch.gds layout/snaps
 flow:
 	NUM_CORES=2 sh flow/run.sh
 
+# DOUT and DRDY delays from CLK, as the flow's sign-off timing printed them
+.PHONY: output-timing
+output-timing:
+	@test -f build/flow/slack.log || { echo "run make flow first"; exit 1; }
+	@sed -n '/^==== outputs/,$$p' build/flow/slack.log | grep -v "^$$"
+
 # The control logic's Icarus benches (self-checking bench and reset test), as signoff runs them
 .PHONY: tb
 tb:

@@ -1,9 +1,6 @@
 bias_loop: the beta multiplier's positive loop gain, loop broken at M2's gate
-* The bias core with the loop opened between NA (M1's diode, M4's drain) and NAG (M2's gates):
-* a bench-only 1 GH inductor closes it for DC (open above 1 Hz: 6 Gohm against about 20 kohm), a 1 F capacitor feeds the test signal into NAG.
-* Loaded as in the converter: the preamp's diode on IBIAS with the 20 fF bias line.
-* T(f) = V(NA) / V(NAG). Prints peak_gain_db, the largest 20 log |T| over 1 Hz to 10 GHz, and
-* dc_gain_db.
+* A bench-only 1 GH inductor closes the loop for DC (6 Gohm above 1 Hz against about 20 kohm),
+* and a 1 F capacitor feeds the test signal into NAG. T(f) = V(NA) / V(NAG).
 vdda vdda 0 {vdd}
 vbsup vbsup 0 {vdd}
 ven en 0 {vdd}

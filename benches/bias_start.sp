@@ -1,10 +1,7 @@
-bias_start: bias start-up from the power-down state (plan's review, R11 and R12)
-* The bias with its load: the preamp (its PMOS diode on IBIAS, 20 fF of bias line), the preamp
-* powered (PD low) with its inputs at 0.3 V. EN is low for the first 1 us of the transient (the
-* state power-down leaves, reached by simulation, not by initial conditions), then rises with a
-* 1 ns edge through 50 ohm. t_settle_ns: from EN crossing VDDD/2 to the IBIAS current staying
-* within 2% of its value at 3 us. Also prints i_bias_ua (final IBIAS) and i_vdda_ua (the bias
-* block's own supply, final) and i_off_na (the bias block's supply with EN low).
+bias_start: bias start-up from the power-down state
+* EN low for 1 us: the state power-down leaves, reached by simulation, not by initial conditions.
+* The settling time runs from EN crossing VDDD/2 to the IBIAS current staying within 2 % of its
+* value at 3 us.
 .option method=gear
 vdda vdda 0 {vdd}
 vbsup vbsup 0 {vdd}

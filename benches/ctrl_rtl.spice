@@ -2,11 +2,8 @@
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY VDDD VSS
 
 * Needs the models ctrl (d_cosim on build/logic/sar_ctrl.vvp), logic_in and logic_out from the
-* deck, which alone can name the project's root. Until the first CLK edge the RTL's flops are
-* unknown and d_cosim holds its outputs at 0; that edge resets them, EN being low, and EQR, behind
-* a falling-edge flop, is unknown until the first falling edge. logic_out sends unknown as 0, the
-* reset level of every line but PD, so PD is low for the first 32 ns, while the bias and with it
-* the preamp tail are off.
+* deck, which alone can name the project's root. The RTL resets its flops at time 0, EN being
+* low; logic_out sends any unknown as 0.
 
 * inputs, CMPP loaded by a kit buffer's input as it was by the cells
 xbcmp cmpp VSS VSS VDDD VDDD cmpp_b sky130_fd_sc_hd__buf_2

@@ -1,16 +1,7 @@
-dc8: the converter on eight DC inputs at 1 MS/s (the main job)
-* The whole converter, its analog (sar_core) as transistors and its control logic as RTL, from the
-* power-down state: EN low for 200 ns, then a 1 ns edge through 50 ohm. Inputs vd1..vd8
-* (tests/cases/dc8/inputs.spice), each at 0.6 V +- vd/2 through 50 ohm, changed with 1 ns edges
-* about 100 ns after the hold of the conversion before (the input is then off the top plates), so
-* each is tracked for a whole track phase.
-* Prints code_1..code_8, each read 20 ns after its DRDY; benches/dc8.py prints fit_err_lsb and
-* tue_lsb from them. A missing DRDY voids the run.
+dc8: the converter on eight DC inputs at 1 MS/s
 .include $ROOT/tests/cases/dc8/inputs.spice
-* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
-* below the default 1e-14 C, which exceeds the whole charge of a kit cell's internal node, so that
-* the step control sees those nodes: at the default, flip-flops of the logic as cells mis-captured
-* at ss and ff (a stuck power-down flop, an eleventh decision).
+* chgtol 1e-15 C, below the default 1e-14 C, which exceeds the whole charge of a kit cell's
+* internal node: at the default, flip-flops of the logic as cells mis-captured at ss and ff.
 .option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -22,6 +13,7 @@ vclk clk_s 0 pulse(0 {vddd} 31.25n 1n 1n 30.25n 62.5n)
 rclk clk_s clk 50
 ven en_s 0 pwl(0 0 200n 0 201n {vddd})
 ren en_s en 50
+* each input changed about 100 ns after the hold before, so it is tracked for a whole track phase
 vip vinp_s 0 pwl(0 {0.6+vd1/2} 882.1n {0.6+vd1/2} 883.1n {0.6+vd2/2} 1882.1n {0.6+vd2/2} 1883.1n {0.6+vd3/2} 2882.1n {0.6+vd3/2} 2883.1n {0.6+vd4/2} 3882.1n {0.6+vd4/2} 3883.1n {0.6+vd5/2} 4882.1n {0.6+vd5/2} 4883.1n {0.6+vd6/2} 5882.1n {0.6+vd6/2} 5883.1n {0.6+vd7/2} 6882.1n {0.6+vd7/2} 6883.1n {0.6+vd8/2})
 vin vinn_s 0 pwl(0 {0.6-vd1/2} 882.1n {0.6-vd1/2} 883.1n {0.6-vd2/2} 1882.1n {0.6-vd2/2} 1883.1n {0.6-vd3/2} 2882.1n {0.6-vd3/2} 2883.1n {0.6-vd4/2} 3882.1n {0.6-vd4/2} 3883.1n {0.6-vd5/2} 4882.1n {0.6-vd5/2} 4883.1n {0.6-vd6/2} 5882.1n {0.6-vd6/2} 5883.1n {0.6-vd7/2} 6882.1n {0.6-vd7/2} 6883.1n {0.6-vd8/2})
 rip vinp_s vinp 50

@@ -1,13 +1,8 @@
-power: supply power converting at 1 MS/s (plan: budgets)
-* The whole converter with its control logic as cell transistors (never d_cosim here). EN rises at
-* 100 ns (1 ns edge, 50 ohm); the input is a 490 kHz sine of 1.068 V peak differential (-1 dBFS)
-* about 0.6 V through 50 ohm. Power is averaged over four whole conversions, from 1.6 us to
-* 5.6 us (after the first code): VDDA, VDDD and the reference source (1.2 V, its 50 ohm included).
-* Prints p_total_uw, p_vdda_uw, p_vddd_uw, p_vref_uw.
-* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
-* below the default 1e-14 C, which exceeds the whole charge of a logic cell's internal node, so
-* that the step control sees those nodes: at the default, flip-flops of the logic mis-captured at
-* ss and ff (a stuck power-down flop, an eleventh decision).
+power: supply power converting at 1 MS/s
+* The logic runs as cell transistors here, never through d_cosim, because its own supply is
+* measured. Power is averaged over four whole conversions after the first code.
+* chgtol 1e-15 C, below the default 1e-14 C, which exceeds the whole charge of a kit cell's
+* internal node: at the default, flip-flops of the logic as cells mis-captured at ss and ff.
 .option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,19 +1,9 @@
-wake: wake-up, from the power-down state to the first right code (plan's review, R12 and R13)
-* The whole converter, its analog (sar_core) as transistors and its control logic as RTL. EN is low
-* for the first 1 us of the transient (the power-down state reached by simulation: bias at zero
-* current, preamp tail off), then rises with a 1 ns edge through 50 ohm; the bias, switches and
-* logic start from there.
-* Input +10.5 mV differential (4.5 LSB above the mid-scale transition, ideal code 516.5) about
-* 0.6 V through 50 ohm throughout: the MSB decision, the earliest after EN, has only 10.5 mV of
-* overdrive, so a comparator whose bias has not settled shows as a code 5 LSB off.
-* Prints vin_v, and code_1..code_5 with t_drdy_1..t_drdy_5 (us from EN crossing VDDD/2, each
-* DRDY's rising edge); benches/wake.py prints t_wake_us: the first code within 1 LSB of the
-* median of the last three, only if that median lies within 24 LSB of the ideal code.
+wake: from EN in the power-down state to the first right code
+* The MSB decision, the earliest after EN, has only 10.5 mV of overdrive, so a comparator whose
+* bias has not settled shows as a code 5 LSB off.
 .param vd = 0.0105
-* Integration: gear (no trapezoidal ringing on the supply and bias currents); chgtol 1e-15 C,
-* below the default 1e-14 C, which exceeds the whole charge of a kit cell's internal node, so that
-* the step control sees those nodes: at the default, flip-flops of the logic as cells mis-captured
-* at ss and ff (a stuck power-down flop, an eleventh decision).
+* chgtol 1e-15 C, below the default 1e-14 C, which exceeds the whole charge of a kit cell's
+* internal node: at the default, flip-flops of the logic as cells mis-captured at ss and ff.
 .option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -23,6 +13,7 @@ rref vref_s vref 50
 * clock: 16 MHz, VDDD levels, 1 ns edges, 50 ohm
 vclk clk_s 0 pulse(0 {vddd} 31.25n 1n 1n 30.25n 62.5n)
 rclk clk_s clk 50
+* EN low for 1 us: the power-down state reached by simulation, not by initial conditions
 ven en_s 0 pwl(0 0 1u 0 1.001u {vddd})
 ren en_s en 50
 vip vinp_s 0 {0.6+vd/2}

@@ -17,3 +17,14 @@ foreach corner {slow fast} {
     set hold [sta::worst_slack -corner $corner -min]
     puts [format "slack %s setup_ns %.4f hold_ns %.4f" $corner $setup $hold]
 }
+
+# OUTPUT DELAYS
+# From the CLK rising edge at the port to each output, with the SDC's 20 fF load: the latest at
+# the slow corner gives DOUT valid, the earliest at the fast corner its hold (make output-timing).
+foreach corner {slow fast} {
+    foreach kind {max min} {
+        puts "\n==== outputs $corner $kind"
+        report_checks -to [get_ports {DOUT[*] DRDY}] -corner $corner -path_delay $kind \
+            -group_path_count 11 -format end -digits 3
+    }
+}

@@ -1,15 +1,3 @@
-* bias: beta-multiplier current reference for the preamp, with start-up gated by EN and
-* power-down. IBIAS is an NMOS drain that sinks about 5 uA from the preamp's diode.
-*   EN = 1: the loop runs; the start-up device pulls the PMOS gate line down only while the
-*           loop current is low, and only through a series device on EN (plan's review, R11).
-*   EN = 0: clamps hold every bias node at its off rail (na at VSS, pg at VDDA, x at VSS);
-*           the start-up path is open, so nothing fights the clamps.
-* Loop: M1 (diode) and M2 (4 x M1, source on R) share gate na; PMOS mirror M3 (diode on M2's
-* branch) / M4. Weak to moderate inversion: about 2.3 uA a branch at tt, set by R (res_high_po,
-* 0.69 x 50 um, about 23 kohm), so the current rises with temperature (PTAT over R).
-* Its positive loop gain, about 1 / (1 + gm R) at DC, stays well below 0 dB (bias_loop).
-* Supply at tt: 2 x 2.3 uA loop + 4.5 uA out (through the preamp's diode) + the start-up sense
-* = about 9.6 uA (budget 12 uA); bias_start prints the corners.
 .subckt bias EN IBIAS VDDA VSS
 xcore EN IBIAS na na VDDA VSS bias_core
 .ends bias
@@ -26,6 +14,7 @@ xm2a pb NAG nr VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm2b pb NAG nr VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2c pb NAG nr VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2d pb NAG nr VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 23 kohm: 2.3 uA a branch at tt, rising with temperature
 xr nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
 * PMOS mirror: M3 diode on M2's branch (gate line pb), M4 feeds M1
 xm3 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,6 +22,7 @@ xm4 na pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * output: 2 x M1 sinks about 4.5 uA (tt) from the preamp's PMOS diode (two own instances)
 xm5a IBIAS na VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5b IBIAS na VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The start-up path pulls pb only through MSE on EN, so it never fights the power-down clamps.
 * start-up: x is pulled up weakly (long PMOS, on only with EN) and pulled down by a copy of
 * the loop current (gate na); while the loop is off, x is high and MS pulls pb down through
 * the series device MSE (gate EN), which turns the PMOS mirror on
