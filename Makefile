@@ -5,6 +5,7 @@
 #   make test       unit tests, then signoff run on each configuration (what CI runs)
 #   make tb, flow   the logic's Icarus benches; the logic through the stock OpenROAD flow
 #   make linearity, sweep, plots, figures   the model's longer records and the datasheet's plots
+#   make offset-record   the comparator's offset on 100 mismatch samples, written to doc/
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -91,7 +92,7 @@ clean:
 PARAMS      ?= model/params_ideal.json
 PLOT_PYTHON := /usr/bin/python3
 ONE_THREAD  := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
-.PHONY: linearity sweep plots
+.PHONY: linearity sweep plots offset-record
 
 linearity:
 	$(ONE_THREAD) $(PYTHON) model/linearity.py $(PARAMS) --command "make linearity PARAMS=$(PARAMS)"
@@ -101,6 +102,17 @@ sweep:
 
 plots: $(PARAMS)
 	$(ONE_THREAD) $(PLOT_PYTHON) model/plots.py $(PARAMS)
+
+# The comparator's offset on 100 mismatch samples at tt, extracted: about 12 minutes on 3 cores.
+# The offset row takes the first 30 of these seeds.
+OFFSET_SAMPLES ?= 100
+OFFSET_OUT     ?= build/offset-record
+CORES          ?= 3
+offset-record: all
+	signoff sim signoff/zanrailsar.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+		-j $(CORES) --out $(OFFSET_OUT)
+	$(PYTHON) benches/offset_record.py $(OFFSET_OUT)/spec/offset doc/offset-record.md \
+		--samples $(OFFSET_SAMPLES) --command "make offset-record OFFSET_SAMPLES=$(OFFSET_SAMPLES)"
 
 # DATASHEET FIGURES
 # The model's plots from the tt block runs, the wake waveform from the transistors at tt and the

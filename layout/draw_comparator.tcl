@@ -41,6 +41,14 @@ proc add {listname item} {
     if {[lsearch -exact $items $item] < 0} {lappend items $item}
 }
 
+proc is_drains {couple} {
+    global drains
+    foreach other $drains {
+        if {[lsort $other] eq [lsort $couple]} {return 1}
+    }
+    return 0
+}
+
 # DEVICE CELLS from the kit's generator, one per size
 array set device_cells {}
 array set device_dy {}
@@ -225,12 +233,14 @@ proc sides {couple} {
 
 # Inner nets of a couple take their spines over the devices, near their own pins and at
 # mirrored places. Spines at the edge made their tracks span the row, which doubled the
-# latch's node capacitance.
+# latch's node capacitance. Ports keep their spines at the edge, except a pair's drains: the
+# preamp outputs carried 77 fF of wiring there, which slowed their charge before LCLK.
 set inner {}
 foreach couple $symmetric {
     lassign $couple a b
     if {[lsearch -exact $signal_spines $a] < 0 || [lsearch -exact $signal_spines $b] < 0} continue
-    if {[lsearch -exact $ports $a] >= 0 || [lsearch -exact $ports $b] >= 0} continue
+    if {([lsearch -exact $ports $a] >= 0 || [lsearch -exact $ports $b] >= 0) &&
+        ![is_drains $couple]} continue
     lappend inner [sides $couple]
 }
 set middle [expr {$row_span / 2.0}]

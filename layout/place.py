@@ -402,6 +402,17 @@ def matched_nets(arrays):
     return couples
 
 
+def drain_couples(arrays):
+    """The drains of each pair, the high-impedance nodes whose wiring the router keeps short."""
+    couples = []
+    for array in arrays:
+        if array.kind == "pair":
+            a, b = array.devices
+            if a.drain != b.drain and {a.drain, b.drain} not in [set(c) for c in couples]:
+                couples.append((a.drain, b.drain))
+    return couples
+
+
 def partners(cell, arrays):
     """Net couples that the mirror image of the cell exchanges: those of its pairs, and those
     that follow from two devices of one size whose terminals map onto each other."""
@@ -548,6 +559,7 @@ def tcl(cell, arrays):
     out = [f"set cell {cell.name}", f"set ports {{{' '.join(cell.ports)}}}"]
     out.append("set matched {" + " ".join(f"{{{a} {b}}}" for a, b in matched_nets(arrays)) + "}")
     out.append("set symmetric {" + " ".join(f"{{{a} {b}}}" for a, b in couples) + "}")
+    out.append("set drains {" + " ".join(f"{{{a} {b}}}" for a, b in drain_couples(arrays)) + "}")
     out.append("set rows {")
     for name, row in floor_rows(arrays, partner):
         width = row[-1].x + row[-1].width

@@ -8,8 +8,11 @@ xi2n eqrd eqrb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * RC DELAY
 * The delay node is cleared through its own switch while EQR is low, so every pulse starts
-* from VSS whatever the low time before it.
-xrd eqrd delay VSS sky130_fd_pr__res_high_po w=0.69 l=110
+* from VSS whatever the low time before it. EQ ends 13.2 ns after the CLK edge at ss (9.7 ns at
+* tt, 7.9 ns at ff), about 1 ns before the MSB step is within 1/8 LSB. The preamp then has a
+* longer window before LCLK, and what it integrates of the step's tail moves the MSB decision
+* by about 0.03 LSB.
+xrd eqrd delay VSS sky130_fd_pr__res_high_po w=0.69 l=90
 xcd delay VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 xclr delay eqrb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

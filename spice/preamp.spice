@@ -18,28 +18,30 @@ xt6 tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 xtb bleed IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* 90/1 lvt, 90 um2 a device for offset. The gate area is also what the top plates see change
+* 120/1 lvt, 120 um2 a device for offset. The gate area is also what the top plates see change
 * as a device turns off, which bends the converter's transfer (the model), so L stays at 1 um.
 * The INP device drains into OUTN.
-xpa OUTN INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
-xpb OUTP INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
+xpa OUTN INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
+xpb OUTP INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
 
 * LOAD MIRRORS
-* Diode 10/1 on one output, crossed copy 8.5/1 on the other (ratio 0.85). They carry only the
+* Diode 5/0.5 on one output, crossed copy 4.25/0.5 on the other (ratio 0.85). They carry only the
 * part of the pair current that the bleed leaves, so their Vgs stays low and the outputs sit
-* low enough for the pair at input common mode 0 V.
-xda OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xxa OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.5 L=1 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
-xdb OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xxb OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.5 L=1 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
+* low enough for the pair at input common mode 0 V. Short and narrow because their gates load
+* the outputs, which the preamp charges between EQ and LCLK. At a tenth of the current their
+* mismatch barely reaches the input.
+xda OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xxa OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.25 L=0.5 nf=2 ad=0.6162 as=1.2325 pd=4.83 ps=9.66
+xdb OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xxb OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.25 L=0.5 nf=2 ad=0.6162 as=1.2325 pd=4.83 ps=9.66
 
 * BLEED
 * Each output sinks three tail units against the pair's three, about 0.9 of the pair current
 * once the sinks' lower Vds is counted. Their gm is close to the pair's, so their mismatch
 * reaches the input almost in full: 72 um2 a sink keeps it to 0.38 mV.
-xnb bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xsa OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xsb OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xnb bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsa OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xsb OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=3 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * EQUALISATION
 xeq OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16

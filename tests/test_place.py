@@ -125,6 +125,13 @@ class MirrorRow(unittest.TestCase):
         self.assertEqual(rows["nmos"][0].contacts(), ["VSS", "X1"])
         self.assertEqual(rows["nmos"][-1].contacts(), ["X2", "VSS"])
 
+    def test_drain_couples_of_pairs_only(self):
+        self.assertEqual(place.drain_couples(arrays_of(read("pair.spice"))), [("OUTN", "OUTP")])
+        # the mirror's outputs are no pair's drains
+        self.assertEqual(place.drain_couples(arrays_of(read("mirror_shared.spice"))), [])
+        with open(os.path.join(ROOT, "spice", "preamp.spice")) as f:
+            self.assertEqual(place.drain_couples(arrays_of(f.read())), [("OUTN", "OUTP")])
+
     def test_second_pair_split_about_the_first(self):
         cell = place.read_cell(read("two_pairs.spice"))
         arrays = place.place(cell)
