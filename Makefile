@@ -101,7 +101,7 @@ tables:
 PARAMS      ?= model/params_ideal.json
 PLOT_PYTHON := /usr/bin/python3
 ONE_THREAD  := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
-.PHONY: linearity sweep plots
+.PHONY: linearity sweep plots offset-record
 
 linearity:
 	$(ONE_THREAD) $(PYTHON) model/linearity.py $(PARAMS) --command "make linearity PARAMS=$(PARAMS)"
@@ -117,6 +117,18 @@ plots: $(PARAMS) matplotlib
 matplotlib:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
 		{ apt-get update -qq && apt-get install -y -qq python3-matplotlib; }
+
+# The comparator's offset on 100 mismatch samples at tt, extracted: about 12 minutes on 3 cores.
+# The offset row takes the first 30 of these seeds.
+OFFSET_SAMPLES ?= 100
+OFFSET_OUT     ?= build/offset-record
+CORES          ?= 3
+.PHONY: offset-record
+offset-record: all
+	signoff sim signoff/zanrailsar.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+		-j $(CORES) --out $(OFFSET_OUT)
+	$(PYTHON) benches/offset_record.py $(OFFSET_OUT)/spec/offset doc/offset-record.md \
+		--samples $(OFFSET_SAMPLES) --command "make offset-record OFFSET_SAMPLES=$(OFFSET_SAMPLES)"
 
 # DATASHEET FIGURES
 # The model's plots from the tt block runs, the wake waveform from the transistors at tt and the
