@@ -93,7 +93,11 @@ clean:
 .PHONY: tables
 tables:
 	$(PYTHON) doc/tables.py --run signoff/zanrailsar.toml=build/signoff/zanrailsar/spec/values.csv \
-		--run signoff/comparator.toml=build/signoff/comparator/spec/values.csv README.md doc/datasheet.md
+		--run signoff/comparator.toml=build/signoff/comparator/spec/values.csv \
+		--model build/signoff/zanrailsar/spec/model README.md doc/datasheet.md
+	$(PYTHON) doc/tables.py --times converter=build/signoff/zanrailsar/spec \
+		--times faults=build/signoff/zanrailsar/faults --times comparator=build/signoff/comparator \
+		doc/benches.md
 
 # MODEL RECORDS
 # Too long for CI: each writes its results, failures included, into doc/. The plots need

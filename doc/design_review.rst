@@ -5,7 +5,8 @@ The plan was reviewed before any circuit, and the first converter and the change
 reviewed again. Each finding keeps its ID. For each we give the failing case, its severity, the fix
 (or the reason for none) and the bench, test or run that covers it. Figures are schematic unless
 named extracted, from ``signoff sim signoff/zanrailsar.toml BENCH --corner C`` runs of 2026-12-25;
-the extracted figures come from the ``signoff run`` of ``.ci/run`` on a fresh clone that day.
+the extracted figures come from the ``signoff run`` of ``.ci/run`` on a fresh clone that day,
+and those given after the repairs of R25 and R26 from ``signoff sim`` runs of 2026-12-26.
 
 Review of the plan
 ------------------
@@ -32,7 +33,7 @@ Review of the plan
    * - R3
      - Offset budget against the top-plate parasitic
      - serious
-     - Cp/Cs budget of 4 %, pair near 90 um2, Cs 512 units of 3.4 um
+     - Cp/Cs budget of 4 %, pair near 90 um2 (now 120 um2, R26), Cs 512 units of 3.4 um
      - offset (offset_sigma, 30 samples); dac_settle prints the steps
    * - R4
      - -0.5 dBFS clips when Cp/Cs is large
@@ -144,7 +145,8 @@ reading the plan as those repairs change it.
        +-2.69 mV at ss, since the preamp has not recovered from saturation (tau 6.1 ns)
      - serious
      - Equalisation of the preamp outputs from the plates' CLK edge to about 12 ns later (R21):
-       0.0007 mV at tt, 0.0004 mV at ss, 0.004 mV at ff; extracted 0.010, 0.009 and 0.013 mV
+       extracted 0.0087 mV at tt, 0.0033 mV at ss, 0.0089 mV at ff with the comparator as
+       repaired for R25 and R26
      - comparator_memory at tt, ss, ff (project row comparator_memory, at most 0.29 mV)
    * - R17
      - Signal-dependent injection and Ron of the plain switch: HD3 -63.9 dBc at ss from the held
@@ -158,8 +160,8 @@ reading the plan as those repairs change it.
        the input divided by 1.6 in decisions 5 to 10
      - moderate
      - A bleed into each output takes nine tenths of the pair current, so the loads' Vgs stays
-       low; pair 90/1.5 um lvt: least gain 43.5 at tt, 50.6 at ss, 26.6 at ff. The time constant
-       is now 46.5 ns at ss (preamp_tau unmet, four attempts in the design notes)
+       low; with the pair now 120/1 um lvt, the least gain extracted is 30.8 at tt, 34.3 at ss,
+       17.5 at ff. The time constant is 43.4 ns at ss (preamp_tau unmet, four attempts recorded)
      - preamp_ac at tt, ss, ff (preamp_gain)
    * - R19
      - Both latch x nodes rise to 0.48-0.62 V at ff before they split, near the SR inverters'
@@ -181,8 +183,8 @@ reading the plan as those repairs change it.
        leaves the latch a gain of 1.5-2.8 and breaks the offset row
      - serious
      - Equalisation from the CLK edge that steps the plates to about 12 ns later (eqgen), and the
-       preamp's gain at the LCLK edge printed: 21.0 at tt, 16.8 at ss, 19.1 at ff; extracted 13.6, 10.3 and 14.2 (project row
-       preamp_gain_lclk, at least 10)
+       preamp's gain at the LCLK edge printed: extracted 18.5 at tt, 15.0 at ss and 15.2 at ff
+       after the repairs of R25 (project row preamp_gain_lclk, at least 10)
      - preamp_ac (gain_lclk); comparator, offset and comparator_memory with the converter's
        equalisation timing
    * - R22

@@ -87,5 +87,73 @@ class Tables(unittest.TestCase):
             tables.table(rows, {"x": {"tt": [0.5]}}, "values")
 
 
+class ModelTables(unittest.TestCase):
+    def text(self):
+        return tables.model_tables(tables.read_model_runs(os.path.join(CASES, "model")), "model")
+
+    def line_of(self, label):
+        return next(line for line in self.text().splitlines() if line.startswith(f"| {label}"))
+
+    def test_span_least_and_largest_in_either_order(self):
+        # tt: sample 1 has the higher SNDR and lower SFDR; ff: sample 1 the lower SNDR
+        self.assertEqual(self.line_of("SNDR"), "| SNDR, least and most | 59.50-61.00 dB | 58.00-60.00 dB |")
+        self.assertEqual(self.line_of("SFDR"), "| SFDR, least | 70.0 dB | 65.0 dB |")
+        self.assertEqual(self.line_of("INL"), "| INL, largest | 0.30 LSB | 0.60 LSB |")
+        self.assertEqual(self.line_of("switch"), "| switch on-resistance, largest | 70 ohm | 94 ohm |")
+
+    def test_shares_of_the_sample_with_least_sndr(self):
+        self.assertIn("| term | tt (sample 2) | ff (sample 1) |", self.text())
+        self.assertEqual(self.line_of("comparator input capacitance"),
+                         "| comparator input capacitance against both plates | 0.22 | 0.44 |")
+
+    def test_corners_in_order_and_markers(self):
+        text = self.text()
+        self.assertTrue(text.startswith(tables.MODEL_BEGIN))
+        self.assertTrue(text.endswith(tables.MODEL_END))
+        self.assertIn("2 samples at tt, 2 samples at ff", text)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(tables.BadInput):
+            tables.read_model_runs(os.path.join(CASES, "model_garbled"))
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(tables.BadInput):
+            tables.read_model_runs(os.path.join(CASES, "model_short"))
+
+    def test_folder_without_samples_fails(self):
+        with self.assertRaises(tables.BadInput):
+            tables.read_model_runs(CASES)
+        with self.assertRaises(tables.BadInput):
+            tables.read_model_runs("/nonexistent/model")
+
+
+class BenchTimes(unittest.TestCase):
+    def make_run(self, root, bench, corner, seconds, log="run.log"):
+        folder = os.path.join(root, bench, corner)
+        os.makedirs(folder)
+        for name, offset in (("run.sp", 0), (log, seconds)):
+            path = os.path.join(folder, name)
+            open(path, "w").close()
+            os.utime(path, (1000 + offset, 1000 + offset))
+
+    def test_minutes_summed_per_bench(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            self.make_run(tmp, "wake", "tt", 120)
+            self.make_run(tmp, "wake", "ss", 60)
+            self.make_run(tmp, "logic", "tt", 30, "command.log")
+            text = tables.times_table([("converter", tmp)])
+        self.assertIn("| converter | wake | 2 | 3.00 |", text)
+        self.assertIn("| converter | logic | 1 | 0.50 |", text)
+        self.assertIn("in all 3.5 core-minutes", text)
+
+    def test_folder_without_runs_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            os.makedirs(os.path.join(tmp, "wake", "tt"))
+            with self.assertRaises(tables.BadInput):
+                tables.run_minutes(tmp)
+        with self.assertRaises(tables.BadInput):
+            tables.run_minutes("/nonexistent/spec")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -49,8 +49,8 @@ within the preamp's 40 uA, and the latch sees the preamp's gain at its clock edg
 ## Commands
 
     make dc8     # the main job: the converter (transistors, extracted comparator, logic as RTL
-                 # through d_cosim) at typical on the eight DC inputs, printing its codes and
-                 # errors; about 5 minutes, silent until signoff prints its result
+                 # through d_cosim) at typical on the eight DC inputs; it prints each input's
+                 # code and error in plain sentences; @@DC8TIME@@
     make test    # the tests, as CI runs them (.ci/run): build from source, unit tests,
                  # signoff run on each configuration in signoff/, then signoff/pending; about
                  # 25 minutes on 8 cores (about 130 core-minutes), silent for most of that
@@ -67,7 +67,10 @@ build/. Other targets:
 | `make flow` | the logic through the stock OpenROAD flow, timed at slow and fast | 2 minutes |
 | `make linearity PARAMS=file` | the model's INL and DNL from a 2^18-conversion histogram, into doc/model-linearity.md | 15 seconds |
 | `make sweep PARAMS=file` | the model's SNDR against frequency and amplitude, into doc/model-sweep.md | 15 seconds |
-| `make figures` | the datasheet's plots: the model at tt, the wake at tt, the comparator layout | 10 minutes |
+| `make output-timing` | DOUT's and DRDY's delays from CLK, from the flow's timing (after `make flow`) | seconds |
+| `make offset-record` | the comparator's offset on 100 mismatch samples, extracted, into doc/offset-record.md | @@OFFREC@@ |
+| `make tables` | the result tables of this README and the datasheet, from the last `make test` in this tree | seconds |
+| `make figures` | the datasheet's plots: the model at tt, the wake at tt, the comparator layout; installs Debian's python3-matplotlib when it is missing | 10 minutes |
 
 PARAMS is a parameter file that the model bench writes in its run folder (`params.json`);
 `make figures` makes the one at tt.
@@ -83,7 +86,8 @@ PARAMS is a parameter file that the model bench writes in its run folder (`param
   OpenROAD-flow-scripts (`$FLOW_HOME`), Magic and KLayout, GNU make, and the sky130A kit under
   `$PDK_ROOT`.
 - Python 3 with NumPy (the model and its block runs; `.ci/run` installs NumPy from PyPI if it is
-  missing); the plots of `make figures` use Debian's python3-matplotlib on /usr/bin/python3.
+  missing); the plots of `make figures` use Debian's python3-matplotlib on /usr/bin/python3,
+  which `make figures` installs when it is missing.
 
 ## Repository
 

@@ -163,8 +163,8 @@ Open points of the switch:
   ff, where the pair's |Vt| is lowest hot and leaves it little drain room (review R18). Fix: a
   bleed of three tail units into each output (nfet_01v8 24/3 um) takes nine tenths of the pair
   current, so the NMOS loads carry a tenth, their Vgs stays low and the outputs sit low enough
-  for the pair at common mode 0 V; the pair is 90/1.5 um lvt for more Vsg. The least gain over
-  0-0.65 V is now 43.5 at tt, 50.6 at ss, 26.6 at ff (preamp_ac).
+  for the pair at common mode 0 V; the pair was 90/1.5 um lvt for more Vsg (now 120/1 um, see
+  the offset notes). The least gain over 0-0.65 V was then 43.5 at tt, 50.6 at ss, 26.6 at ff.
 - **Preamp current read 89 uA.** The latch's SR hold took its symmetric, metastable operating
   point in .op, and its output buffers conducted. Fix: the AC bench sets the hold's nodes; the
   preamp itself draws 31 uA at tt.
@@ -279,6 +279,16 @@ Open points of the switch:
   of the earlier bench's (`signoff sim signoff/zanrailsar.toml offset --corner tt --samples 6`),
   at about 20 s a sample.
 
+- **The offset row held only on its first 30 seeds (review R26).** Extracted at tt, seeds 1-30
+  gave 1.82 mV but seeds 31-60 2.10 mV, and 90 samples 1.81 mV with a 95 % interval of
+  1.58-2.12 mV. The 90/1 um pair carried about 86 % of the variance. Fix: the pair at 120/1 um,
+  a third more area. The 100-sample record (`make offset-record`, tt, extracted, 2026-12-26)
+  reads 1.35 mV (1.16-1.54 mV); seeds 1-30 give 1.20 mV, 31-60 1.27 mV, 61-90 1.39 mV. The
+  larger gate costs linearity through the plates' capacitance (the model notes).
+- **The offset record could pass on an incomplete run.** Its first version skipped a sample
+  folder without a log. It now fails on a missing log, a garbled figure or a sample count other
+  than the one asked for (tests/test_offset_record.py).
+
 ## Control logic
 
 - **The logic's drain capacitance was missing.** signoff simulated the logic from the kit's cell
@@ -358,11 +368,26 @@ side by side at mirrored places.
 
 | cell | device area unmerged | merged | drawn |
 |---|---|---|---|
-| preamp | 1713.5 um2 | 762.9 um2 (0.45) | 3405.8 um2, 39.4 x 84.6 um |
+| preamp (pair 90/1 um) | 1713.5 um2 | 762.9 um2 (0.45) | 3405.8 um2, 39.4 x 84.6 um |
 | latch | 418.2 um2 | 114.9 um2 (0.27) | 2000.1 um2, 27.4 x 71.2 um |
 
 Merging halves the device area or better, as in the seed paper's Table 2, but the tracks and
-spines more than undo it: the comparator is 0.0054 mm2 against the plan's 0.002 mm2.
+spines more than undo it: the comparator was 0.0054 mm2 against the plan's 0.002 mm2. With the
+pair at 120/1 um, the smaller loads and the inner spines below, the preamp is drawn in 2956.2 um2
+(36.8 x 78.5 um) and the comparator in 0.0050 mm2 (`signoff run signoff/comparator.toml`,
+2026-12-26).
+
+- **The preamp gained too little at the latch clock at the slow-hot crossing (review R25).**
+  preamp_gain_lclk read 9.41 at ss, 105 C, 1.7 V on the extracted preamp. The preamp integrates
+  only from the RC-timed end of EQ to LCLK, into about 77 fF of wiring on each output, because
+  the outputs' spines ran to the cell edge as ports do. Fix: the EQ delay resistor at 90 um in
+  place of 110 um, so that EQ ends 13.2 ns after the CLK edge at ss (9.7 ns at tt, 7.9 ns at ff,
+  comparator bench); the pair's drains (the preamp outputs) get inner spines like the other
+  couples, 50.5 fF of wiring each; the loads at 5/0.5 and 4.25/0.5 um and the bleed sinks in six
+  fingers, which take gate and drain off the outputs. EQ now ends about 1 ns before the MSB step
+  is within 1/8 LSB at ss; what the preamp integrates of the step's tail moves the MSB decision
+  by about 0.03 LSB (ss, 105 C, from the DAC waveform). Crossings on the extracted comparator
+  below.
 
 - **Every gate open in LVS.** `signoff extract signoff/comparator.toml preamp` found 58 nets
   against 10. The generator centres its cell on the bounding box, not on the gate, so with only a
@@ -431,6 +456,12 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   0.46-0.54 mV. The offset's pair term rises by the square root of 1.5, and preamp_gain_lclk at ss
   falls from 10.3 to 10.15 (extracted), the row's thinnest margin; the time constant improves
   from 84 to 62 ns at ss.
+- **The larger pair cost SNDR at ff.** With the pair at 120/1 um for offset margin, the least
+  SNDR of the ten ff samples fell from 59.43 to 59.09 dB (`signoff sim signoff/zanrailsar.toml
+  model --corner ff`, 2026-12-26): the stretch row of 59 dB holds by 0.09 dB, the binding 56 dB
+  row by 3.1 dB. dc8's error from the best line at tt rose from 0.53 to 0.71 LSB (limit 1 LSB).
+  We keep the offset margin (1.35 mV against 2 mV on 100 samples) over the stretch margin. A pair
+  near 100 um2 would sit between the two; it was not run.
 - **The settling run drove the plate below ground.** Held from t = 0 with a 10 Gohm resistor to
   1.2 V, the plate's DC level at ff came from the switch's leakage, not the resistor, and the
   steps drove it to -0.15 V. The forward-biased junctions then looked like a 16 ns time constant.
@@ -491,6 +522,22 @@ the converter benches), 2026-12-25. Nothing stopped working and every row held:
 | dc8 | error from the best line; from the ideal line | 0.94 LSB; 5.97 LSB | 0.51 LSB; 1.97 LSB | 1 LSB (tt); 24 LSB |
 
 preamp_ac's time constant there is 38.6 ns and 37.7 ns, unmet as at every corner (preamp notes).
+
+After the comparator's repairs (review R25), preamp_ac was run again at both crossings on the
+extracted comparator (`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss --at temp=105
+--at vdd=1.7` and `--corner ff --at temp=-40 --at vdd=1.7`, 2026-12-26):
+
+| figure | ss, 105 C, 1.7 V | ff, -40 C, 1.7 V | limit |
+|---|---|---|---|
+| preamp_gain_lclk | 14.36 | 21.48 | 10 |
+| least gain over 0-0.65 V | 28.13 | 31.53 | 10 |
+| time constant | 37.7 ns | 32.2 ns | 2.5 ns (pending) |
+| comparator_memory | 0.0060 mV | | 0.29 mV |
+| dac_settle, B8 to 1/8 LSB | 14.86 ns | | 28 ns |
+
+The timing assumes a CLK duty cycle of 50 %. The gain at LCLK with the high half at 45 % of the
+period, read in copies of the preamp_ac deck, is 12.5 at ss 105 C and 12.8 at ss; at 40 % it
+falls to 10.3 at ss 105 C. The datasheet therefore asks for 45-55 %.
 The bias with its resistor at the corner opposite to its transistors was run by hand: the run.sp
 that signoff wrote for ss and ff, with the kit's res_low (ss) or res_high (ff) parameter and
 rescap files swapped in, run by ngspice with signoff's .spiceinit. ss transistors with low

@@ -17,3 +17,5 @@ against 50.6 and 39.6 ns at common mode 0 V), 2026-12-25. The copy is not kept.
 | committed | 50.6 | 46.5 ns | 170-200 MHz |
 
 Why it falls short: The time constant is met, but the gain falls to 5-7, below the row preamp_gain (at least 10), and the latch's offset then reaches the input divided by 5 to 7.
+
+Since this attempt the preamp was resized for offset and gain at the latch clock (pair 120/1 um, loads 5/0.5 and 4.25/0.5 um; design notes, offset and comparator layout). Its time constant at ss now reads 43.4 ns extracted (`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss`, 2026-12-26), still far from 2.5 ns for the reason above.
