@@ -101,6 +101,33 @@ Open points of the switch:
   through the logic's flip-flops. Fix: the bench drives SAMPLE and D8..D0 from dfrtp_1 flip-flops
   of the kit on CLK, and times every step from the CLK edge (the whole logic in the loop took
   9 minutes a run for the same figure).
+- **Each step dragged the other groups past the rails (review R24).** The stress bench at tt
+  read the top plates down to -0.38 V at the MSB step of a near mid-scale conversion, and the
+  groups already at VREF up to 0.88 V above it when the plates returned after a code near full
+  scale (B2's driver drain against its n-well at VREF). Cause: the moving group fell through its
+  16 um NMOS in a fraction of a nanosecond while the other groups were held by lvt PMOS of about
+  a third of its conductance a unit, so they followed the top plate and then pushed it past its
+  final value. Fix: B8 ... B5 ramp their output gates through res_high_po (the NMOS gate rises
+  through 57-113 kohm, the PMOS gate falls through 8-11 kohm, the two never on together), so each
+  of their edges takes a few nanoseconds at every corner, and every driver holds its plate
+  stiffly once on (lvt PMOS three times the old width, B8's NMOS 24 um against B7's step).
+  Long-channel pull-ups alone were not used, since their strength moves too much over the
+  corners. The stress bench now reads the top plates no lower than -0.030 V at tt, -0.033 V at
+  ss and -0.023 V at ff, the drivers' worst at 1.84, 1.75 and 1.94 V and 0.164 V forward, and
+  dac_settle 11.8 ns at ss against 14.0 ns before (2026-12-26).
+- **A resistor-fed PMOS gate let go of its plate.** With only rp holding gp at VSS, B8's step
+  dragged B7 0.19 V below VREF and the channel capacitance of B7's on PMOS took gp 0.13 V below
+  VSS at ff (2.01 V on the gate driver). Fix: a PMOS capacitor on each gp (5-20 um by 5 um) with
+  rp shortened to keep the ramp: 0.026 V below VSS at ff (block runs of one side, ff).
+- **Logic nodes kicked past the rails (review R24).** Every small node of the drivers went up to
+  0.33 V past a rail on a fast input edge through its driving stage's gate-drain capacitance:
+  the B4 handover's long-channel delay chain (SAMPLE_DD at -0.33 V at tt, 2.13 V on xd4p and
+  0.33 V forward on xd4n's drain), the first inverter of each group, the B4 group's gating, and
+  the D lines themselves, which the logic's buf_2 drove 0.05 V above VDDD at ff. At ff, with
+  VDDA at 1.9 V, 0.05 V of kick is the whole margin to 1.95 V. Fix: short-channel delay
+  inverters and a 4 x 1 um NMOS and PMOS capacitor on each delay node, each first inverter's
+  output, the B4 gating nodes and each D input; B4's NOR takes D from a buffered copy so that its
+  series node sees a slow edge.
 
 ## Bias
 
@@ -184,6 +211,16 @@ Open points of the switch:
   the RTL's bridges and buffers in two; they are now benches/sample_buffer.spice and
   benches/ctrl_rtl.spice, included by each deck (hold_step, tgate_stress, wake and dc8 at tt and
   tgate_ron at ss gave the same figures after the change).
+- **No bench stepped the DAC under the switch (review R24).** tgate_stress holds the switch to
+  1.95 V but never moves a group, so the top plate's swing past VSS at the MSB step went unseen.
+  Fix: the stress bench, four whole conversions of the converter at every corner, whose script
+  takes every device of the switches, drivers, arrays and comparator from the expanded netlist.
+- **The stress bench missed a driver at its old width.** With B6's PMOS planted at its old 8 um,
+  the bench read 0.191 V forward in the drivers at tt, under the row. None of its conversions
+  returned B8 and B7 while B6 was held at VREF, the case that pushes a held group hardest: its
+  third input, then +0.6 V, let the N side take B7 (code 765). Fix: +0.66 V (code 790), where P
+  takes B8 and then B7 and keeps B6: 0.317 V forward with the fault against 0.164 V without it
+  (stress at tt, 2026-12-26). The planted fault drv_pmos_width holds that case.
 
 ## Power-down
 
