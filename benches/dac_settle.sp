@@ -4,7 +4,7 @@ dac_settle: one side's DAC from the CLK edge, through the logic's flip-flops
 * the hold edge (469 ns), groups B8 ... B0 move one a cycle from 531 ns, all return one cycle
 * before the next track (1094 ns), and tracking restarts at 1156 ns. VIN is 1.2 V for the first
 * sample and 0 V from 600 ns, so the second track starts 1.2 V away. The top plate carries 60 fF of
-* wire and 0.2 pF of preamp gate.
+* wire and 0.27 pF of preamp gate.
 * t_settle_ns: the worst over the nine group steps of the time from the CLK edge to the top plate
 * staying within 1/8 LSB (0.14 mV) of its value 60 ns after the edge.
 * vref_min_v: the reference node's lowest point in the conversion; b4_max_v and b4_min_v: B4 over
@@ -49,7 +49,7 @@ xsw vin top sample vdda 0 tgate
 xdrv d8 d7 d6 d5 d4 d3 d2 d1 d0 vin sample b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vref vdda 0 cdac_drv
 xarr top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac_array
 cwire top 0 60f
-cgate top 0 0.2p
+cgate top 0 0.27p
 .save v(top) v(clk) v(sample) v(vref) v(b4)
 
 .control

@@ -208,3 +208,79 @@ reading the plan as those repairs change it.
      - Each supply's own voltage; wake input 4.5 LSB above mid-scale; dac_settle from the CLK
        edge through kit flip-flops
      - power, powerdown, wake, dac_settle
+
+Review of the built converter
+-----------------------------
+
+R24 to R30 came from a reading of the landed netlists with acceptance runs of the whole converter
+on inputs that its benches did not use. Figures after a fix are from ``signoff sim`` runs of
+2026-12-26 at the named corner, schematic unless named extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Each DAC step dragged the held groups and the top plate past the rails: near mid-scale the
+       top plate reached -0.39 V at tt, -0.44 V at ss and -0.33 V at ff, and the switch's off
+       plain-gate PMOS saw 2.23 V gate to drain at ff
+     - serious
+     - B8 ... B5 ramp their output gates through res_high_po (NMOS gate 57-113 kohm, PMOS gate
+       8-11 kohm, never on together) and every driver holds its plate with lvt PMOS three times
+       the old width, B8's NMOS 24 um; the drivers' small nodes are loaded against kicks. Top
+       plates at least -0.030 V at tt, -0.033 V at ss, -0.023 V at ff; the drivers' worst 1.84,
+       1.75 and 1.94 V
+     - stress at tt, ss, ff (project row device_stress_v, at most 1.95 V)
+   * - R25
+     - preamp_gain_lclk 9.41 at ss 105 C 1.7 V on the extracted preamp, since the preamp
+       integrates only from the RC-timed end of EQ to the CLK fall
+     - moderate
+     - EQ delay resistor 90 um in place of 110 um (EQ ends 13.2 ns after the CLK edge at ss),
+       inner spines on the preamp outputs (50.5 fF of wiring each against 77 fF), loads
+       5/0.5 um: preamp_gain_lclk 14.4 at ss 105 C 1.7 V and 21.5 at ff -40 C 1.7 V, extracted.
+       The timing asks for a CLK duty cycle of 45-55 %
+     - preamp_ac at tt, ss, ff (preamp_gain_lclk); the crossings recorded in the design notes
+   * - R26
+     - offset_sigma 1.82 mV on seeds 1-30 but 2.10 mV on seeds 31-60 (extracted, tt)
+     - moderate
+     - Pair 120/1 um, a third more area: 1.35 mV on 100 samples (95 % interval 1.16-1.54 mV),
+       1.20 mV on seeds 1-30. The model's least SNDR at ff falls from 59.43 to 59.09 dB
+     - offset (offset_sigma, 30 samples); ``make offset-record`` (100 samples, doc/offset-record.md)
+   * - R27
+     - With EN low and CLK running, VDDD drew 22.3 uA at ff: the registers' clocks toggled
+     - moderate
+     - The kit's clock gate sky130_fd_sc_hd__dlclkp_4 on EN before every register: VDDD 0.42 uA
+       and all three supplies 0.44 uA in power-down at ff with CLK running; no runt pulse and the
+       reset released on the second edge at four EN phases each way
+     - powerdown at ff (project row powerdown_total_ua, at most 1 uA); clock_gate at tt, ss, ff
+       (clock_gate_runt, clock_gate_closed, clock_gate_release)
+   * - R28
+     - No margin below VSS at the inputs: a -0.05 V input put 2.01 V on the plain gate at ff
+     - moderate
+     - Absolute input limits in the datasheet from tgate_stress with its DC side swept below
+       VSS: 0 V at ff (1.951 V on the switch at 0 V), about -0.09 V at tt
+     - tgate_stress with ``--at dc_in`` (switch_stress_dc_v); datasheet, absolute maximum ratings
+   * - R29
+     - Junctions forward-biased by 0.5-0.9 V in normal operation: the boost delay's first node
+       below VSS at every hold, the bootstrap bottom plate below VSS and its n-well below VDDA
+       with an input near 0 V, small groups above VREF after a code near full scale
+     - serious
+     - Boost delay as current-starved inverters on MIM loads; the bottom plate tied to VSS from
+       the hold edge; 0.9 pF boost capacitor and an hvt pull-up on x, so that ct stays at VDDA;
+       the drivers as for R24, with no driver junction beyond 0.164 V forward. The switch alone
+       (tgate_stress): at most 0.22 V forward at tt, 0.23 V at ss, 0.27 V at ff
+     - stress at tt, ss, ff (project row junction_forward_v, at most 0.3 V), with the planted
+       fault drv_pmos_width (B6's PMOS at its old width); tgate_stress prints switch_junction_v
+   * - R30
+     - The model's sampling instant misses a moving input: on a 484 kHz sine at tt, 54 of 64
+       codes differ from the model's by up to 2 LSB, and at ff the transistors read 58.6 dB
+       against the model's 61.0 dB
+     - moderate
+     - Open. The model is to take its sampling instant from a block run on a moving input, with
+       an agreement figure on a sine at tt and ff; it comes with the offset calibration
+     - not yet covered; the SNDR rows stand on the model as it is

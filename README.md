@@ -6,8 +6,9 @@ figure is wake-up, the time from EN to the first right code. Input +-1.2 V diffe
 0.6 V common mode, reference 1.2 V, supplies 1.7-1.9 V, -40 to 105 C. Top-plate sampling through
 bootstrapped switches on a binary-weighted MIM DAC with monotonic switching, a preamplified
 StrongARM comparator (drawn, with its preamp outputs equalised after each DAC step), a
-beta-multiplier bias, and SystemVerilog control synthesised to sky130_fd_sc_hd. The bias starts
-while the converter tracks, so the first code comes about 1.2 us after EN.
+beta-multiplier bias, and SystemVerilog control synthesised to sky130_fd_sc_hd, its clock gated
+by EN. The bias starts while the converter tracks, so the first code comes about 1.2 us after
+EN; in power-down the three supplies draw under 1 uA with CLK running.
 
 ## Block diagram
 
@@ -24,7 +25,7 @@ VINN -[tgate]-+-- cdac_array (N) -- TOPN --+   ^  ^ EQ            ^ LCLK  (Syste
      ^ SAMPLE   (bootstrapped)                 |  +--[eqgen]<-EQR |        sky130_fd_sc_hd)
      |                                 IBIAS   |                  |
      +---------------------- [bias] <-- EN ----+-- PD <-----------+---- SAMPLE, LCLK, EQR, PD, D_P, D_N
-                                                                       CLK (16 MHz), EN
+                                                                       CLK (16 MHz, gated by EN), EN
 ```
 
 ## Results
@@ -68,7 +69,7 @@ build/. Other targets:
 | `make linearity PARAMS=file` | the model's INL and DNL from a 2^18-conversion histogram, into doc/model-linearity.md | 15 seconds |
 | `make sweep PARAMS=file` | the model's SNDR against frequency and amplitude, into doc/model-sweep.md | 15 seconds |
 | `make output-timing` | DOUT's and DRDY's delays from CLK, from the flow's timing (after `make flow`) | seconds |
-| `make offset-record` | the comparator's offset on 100 mismatch samples, extracted, into doc/offset-record.md | @@OFFREC@@ |
+| `make offset-record` | the comparator's offset on 100 mismatch samples, extracted, into doc/offset-record.md | 13 minutes on 3 cores |
 | `make tables` | the result tables of this README and the datasheet, from the last `make test` in this tree | seconds |
 | `make figures` | the datasheet's plots: the model at tt, the wake at tt, the comparator layout; installs Debian's python3-matplotlib when it is missing | 10 minutes |
 

@@ -12,6 +12,7 @@ schematic.
 | dc8 | the converter on the eight DC inputs of `tests/cases/dc8/inputs.spice` at 1 MS/s, logic as RTL through d_cosim; `benches/dc8.py` gives the error from the best line and from the ideal line | function_tt, function | tt, ss, ff | 3 |
 | power | the converter on a 490 kHz sine, logic as kit cells (extracted), power of VDDA, VDDD and the reference over four conversions | active_power | tt | 1 |
 | powerdown | the converter, logic as kit cells, EN falls in mid-conversion with CLK running; VDDA, VDDD and VREF currents over the last 500 ns of 3 us; the top plates' excursion | powerdown_current, powerdown_total_ua | ff | 1 |
+| stress | the converter from the power-down state, logic as RTL through d_cosim, four conversions (+1.19 V, -1.19 V, +0.66 V, +10.5 mV); `benches/stress.py` reads the expanded netlist and the waveform of every terminal, and gives the largest voltage between two terminals but the bulk and the largest forward junction over every device of the switches, drivers, arrays and comparator, with the worst device of each block | device_stress_v, junction_forward_v | tt, ss, ff | 3 |
 | clock_gate | the logic alone as kit cells (extracted), EN rising and falling at four CLK phases each; `benches/clock_gate.py` counts runt pulses and edges of the registers' clock while EN is low, and the CLK edges to the reset release | clock_gate_runt, clock_gate_closed, clock_gate_release | tt, ss, ff | 3 |
 | input_load | the converter as in dc8 on a steady input and two full-scale steps: each input's charge a conversion, the kick at track start, VREF's average and peak current; for the datasheet, no row reads it, so CI does not run it | none | tt, ss, ff by hand | |
 | model | block runs of the netlist under test at the corner and sample (`benches/model_params.py` with the decks in `benches/model/`: group and parasitic capacitance by AC, switch on-resistance and pedestal, off-current, group settling, trip point at four common modes and .noise), then the model on a 4096-conversion record and a 2^16-conversion ramp | sndr, sndr_stretch (10 samples a corner), dnl | tt, ss, ff | 31 |
