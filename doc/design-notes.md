@@ -81,28 +81,60 @@ unless named extracted, and the notes on the front end were made before the comp
   to -0.05 V against bstd at 1.9 V: 1.957 V at ff (development run of tgate_stress, ff). Fix:
   the cb pull-down on bstd widened from 4 to 6 um (1.940 V). It is two devices, since one
   nfet_01v8 of W = 6 um, nf = 3 at L = 0.15 um stops ngspice (u0 not positive).
+- **Plain gate's enable stack above VDDA (review R24).** Over whole conversions (stress, tt),
+  xt2p read 2.047 V drain to source at each hold edge. Cause: with sb's device at VDDA and sd's
+  below it, t1 floated at VDDA from the hold edge until sd fell, and sb's rising edge lifted it
+  0.25 V above VDDA while tgn sat at VSS. Fix: sd's device at VDDA and sb's at tgn, so that t1
+  is driven whenever it is high.
+- **Small nodes beyond the rails at fast edges (review R24).** Driven by the logic (SAMPLE falls
+  in 70 ps), sb rose in 0.1 ns, and at ff the starved sources dp1 and bp, sdb, s and tgp went
+  40-100 mV beyond the rails: up to 1.998 V across a device of the switch (development runs of
+  stress, ff). Cause: channel charge and Miller coupling of fast edges onto nodes of a few fF.
+  Fix: xi1p 0.5 um and xi1n 1 um (sb rises in 0.6 ns at tt), a 2x2 um MIM on dp1, dn1 and sdb,
+  sdb's pull-down 1 um, bstd's 1 um, and xt3p 1 um.
+- **A MIM on the delayed edge's starved source released cb early.** A MIM from bp to VDDA
+  stopped bp's kick, but it holds charge that bstx takes at once when xb4p turns on, so bstd
+  fell before g was up and cb dipped to -0.1 V at ff (1.997 V bst to cb, development run of
+  stress, ff). Fix: the MIM goes from bp to bstx, which carries no charge into bstx and takes bp
+  down as bstx falls.
+- **Swapped boost-enable stack (tried, not kept).** With sdb's device at VDDA, as in the plain
+  gate's stack, b1 floated 0.14 V above VDDA through each hold after sdb's fast rise (1.943 V at
+  tt), and sb's edge lifted bst above VDDA at ff. The stack stays as it was and sdb is held by
+  its MIM instead.
+- **ct n-well forward at the hold edge at ff.** With 0.9 pF, VDDA stood 0.28 V above ct when cb
+  was tied down (development run of stress, ff). Cause: the boost is 0.89 of VDDA, and cb dips
+  below VSS for a moment. Fix: 25x25 um (1.25 pF), boost 0.92-0.95 of VDDA.
+- **Gate over the discharge node at ss.** With the slower sb, the cascode read 1.947 V from g to
+  n1 at ss (stress, ss). Cause: g is tied to ct through xmg until x rises, so it waits for cb to
+  fall while xmgd takes n1 down. Fix: the cascode widened to 16 um (1.915 V at 12 um in a
+  development run, 1.890 V at 16 um).
 
 Open points of the switch:
 
-- The switch gate reaches 2.89 V over its bulk at ff, and the ct n-well 2.89 V over the
-  substrate (tgate_stress, ff, 2026-12-26, with the 0.9 pF capacitor). The row switch_stress_v counts gate, drain and source pairs, because across an
-  inverted channel the oxide sees Vgs; the n-well junction is rated far above 3 V.
-- Inputs below VSS have no margin at ff. With the DC side of tgate_stress held at a level
-  (`signoff sim signoff/zanrailsar.toml tgate_stress --corner ff --at dc_in=0,-0.01,-0.02,-0.03,-0.04`,
-  2026-12-26) the switch reads 1.951 V at 0 V, 1.961, 1.972, 1.982 and 1.993 V down to -0.04 V,
-  and 2.003 V at -0.05 V: about 1.05 V a volt, so the rating is reached at 0 V at ff. At tt
-  (`--corner tt --at dc_in=-0.1,-0.14`) it reads 1.963 and 2.005 V, which puts the rating at
-  about -0.09 V. ss was not run. The pair
-  was not split out in these runs; the plain gate's off devices, with a gate at a rail, are the
-  likely ones.
-- B4 moves 30-37 mV between SAMPLE falling and the switch turning off (hold_step, tt, ss, ff,
-  2026-12-26; 27-29 mV before the cb tie-down). Most of it is the input itself: while g falls,
-  ct is pulled down through xmg and cb draws its charge from IN, which dips behind its 50 ohm,
-  and the tie-down on sb now also draws on IN through xmib until g is down. The dip is common to
-  both sides and the held transfer stays linear (sampling_hd3_dbc -103.6 dBc at tt, -113.5 dBc
-  at ss, -107.2 dBc at ff), but with a moving input the dip's timing could matter; the model is
-  to take it from hold_step. The switch now opens 212-245 ps after SAMPLE at tt (202-225 ps
-  before), which the model's sampling instant must follow.
+- The switch gate reaches 2.92 V over its bulk at ff, and the ct n-well 2.92 V over the
+  substrate (tgate_stress, ff, 2026-12-26, with the 1.25 pF capacitor). The row switch_stress_v
+  counts gate, drain and source pairs, because across an inverted channel the oxide sees Vgs;
+  the n-well junction is rated far above 3 V.
+- Over whole conversions the switch's worst pair at ff is 1.944 V (stress, ff, 2026-12-26),
+  against 1.90 V aimed for. SAMPLE itself, from the logic's buf_2 on VDDD, reaches 1.941 V at ff
+  and puts that across xi1n, so no sizing inside the switch takes the block below it. At tt the
+  worst is SAMPLE's 1.857 V and at ss the cascode's 1.890 V; the worst junction is 0.201 V at
+  tt and 0.246 V at ff (xmc's VDDA diffusion in the ct n-well) and 0.181 V at ss (x below VSS
+  at xmxg), all from the same runs.
+- Inputs below VSS still have no margin at ff. With the DC side of tgate_stress held at a level
+  (`signoff sim signoff/zanrailsar.toml tgate_stress --corner ff --at dc_in=0,-0.02,-0.05`,
+  2026-12-26) the switch reads 1.952 V at 0 V, 1.972 V at -0.02 V and 2.002 V at -0.05 V, about
+  1.0 V a volt, so the rating is reached at 0 V at ff. At tt (`--corner tt --at dc_in=-0.05,-0.1`)
+  it reads 1.899 and 1.949 V, which puts the rating at -0.10 V. The pair was not split out; an
+  off device of the plain gate, with its gate at a rail, is the likely one.
+- The switch now opens 495-574 ps after SAMPLE falls at tt (hold_step, tt, 2026-12-26;
+  212-245 ps before sb was slowed), 367-437 ps at ff and 737-823 ps at ss, latest for inputs
+  near 0 V. The linear part of that spread cancels between the two sides, and the held transfer
+  stays linear (sampling_hd3_dbc -90.5 dBc at tt, -91.0 dBc at ss, -92.0 dBc at ff), but the
+  model's sampling instant must follow it. B4 now moves 7-14 mV between SAMPLE falling and the
+  switch turning off. Before this repair, and before the bench's preamp load went from 0.2 to
+  0.27 pF, HD3 read -103.6 to -113.5 dBc and B4 moved 30-37 mV; we have not split the change
+  between the slower edge, the larger capacitor and the load.
 
 ## DAC and drivers
 
