@@ -263,7 +263,7 @@ on inputs that its benches did not use. Figures after a fix are from ``signoff s
      - No margin below VSS at the inputs: a -0.05 V input put 2.01 V on the plain gate at ff
      - moderate
      - Absolute input limits in the datasheet from tgate_stress with its DC side swept below
-       VSS: 0 V at ff (1.951 V on the switch at 0 V), about -0.09 V at tt
+       VSS: 0 V at ff (1.952 V on the switch at 0 V), -0.10 V at tt (1.949 V)
      - tgate_stress with ``--at dc_in`` (switch_stress_dc_v); datasheet, absolute maximum ratings
    * - R29
      - Junctions forward-biased by 0.5-0.9 V in normal operation: the boost delay's first node
@@ -271,9 +271,10 @@ on inputs that its benches did not use. Figures after a fix are from ``signoff s
        with an input near 0 V, small groups above VREF after a code near full scale
      - serious
      - Boost delay as current-starved inverters on MIM loads; the bottom plate tied to VSS from
-       the hold edge; 0.9 pF boost capacitor and an hvt pull-up on x, so that ct stays at VDDA;
-       the drivers as for R24, with no driver junction beyond 0.164 V forward. The switch alone
-       (tgate_stress): at most 0.22 V forward at tt, 0.23 V at ss, 0.27 V at ff
+       the hold edge; a 1.25 pF boost capacitor and an hvt pull-up on x, so that ct stays at VDDA;
+       the switch's small nodes held by MIM capacitors against SAMPLE's edge and its hold edge
+       slowed; the drivers as for R24. In the stress bench the switch reads at most 0.20 V
+       forward at tt, 0.18 V at ss and 0.25 V at ff, and 1.86, 1.89 and 1.94 V across a device
      - stress at tt, ss, ff (project row junction_forward_v, at most 0.3 V), with the planted
        fault drv_pmos_width (B6's PMOS at its old width); tgate_stress prints switch_junction_v
    * - R30

@@ -54,10 +54,10 @@ bulk. The ratings below keep every device within that.
 |---|---|---|
 | VDDA, VDDD | 1.95 V | the kit's rating of its 1.8 V devices |
 | VINP, VINN above VSS | VDDA | the switch's PMOS n-wells are on VDDA |
-| VINP, VINN below VSS | 0 V at ff (1.9 V, 105 C); -0.09 V at tt | `signoff sim signoff/zanrailsar.toml tgate_stress --corner C --at dc_in=V` (switch_stress_dc_v), ff at 0 to -0.05 V, tt at -0.10 and -0.14 V interpolated, 2026-12-26 |
+| VINP, VINN below VSS | 0 V at ff (1.9 V, 105 C); -0.10 V at tt | `signoff sim signoff/zanrailsar.toml tgate_stress --corner C --at dc_in=V` (switch_stress_dc_v), ff at 0, -0.02 and -0.05 V (1.952, 1.972, 2.002 V), tt at -0.05 and -0.10 V (1.899, 1.949 V), 2026-12-26 |
 | VREF | 1.2 V; no other value was simulated | the stress bench at 1.2 V |
 
-At ff an input at VSS already puts 1.951 V on the sampling switch, so the inputs have no margin
+At ff an input at VSS already puts 1.952 V on the sampling switch, so the inputs have no margin
 below VSS at the fast corner. A driver that can undershoot must be clamped at VSS. Within the
 operating conditions, the stress bench holds every device of the switches, drivers, arrays and
 comparator to 1.95 V and every junction to 0.3 V forward over whole conversions (rows
