@@ -1,8 +1,8 @@
 comparator_memory: trip-point shift after a 600 mV decision against that after a 2 mV one
 .option method=gear
 .param x=0 sp=0 sn=0 cm=0.32 cs=11.8p cpx=0.1p
-* kstep makes a bottom-plate step move its top plate by sp against the preamp gate (0.23 pF)
-.param kstep={(cs + cpx + 0.23p) / cs}
+* kstep makes a bottom-plate step move its top plate by sp against the preamp gate (0.27 pF)
+.param kstep={(cs + cpx + 0.27p) / cs}
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 xb en ibias vdda 0 bias

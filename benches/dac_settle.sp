@@ -1,14 +1,7 @@
 dac_settle: one side's DAC from the CLK edge, through the logic's flip-flops
-* The P side's switch, drivers and array, each D line and SAMPLE driven by its own
-* sky130_fd_sc_hd__dfrtp_1 on the 16 MHz clock, as the control logic drives them: SAMPLE falls at
-* the hold edge (469 ns), groups B8 ... B0 move one a cycle from 531 ns, all return one cycle
-* before the next track (1094 ns), and tracking restarts at 1156 ns. VIN is 1.2 V for the first
-* sample and 0 V from 600 ns, so the second track starts 1.2 V away. The top plate carries 60 fF of
-* wire and 0.2 pF of preamp gate.
-* t_settle_ns: the worst over the nine group steps of the time from the CLK edge to the top plate
-* staying within 1/8 LSB (0.14 mV) of its value 60 ns after the edge.
-* vref_min_v: the reference node's lowest point in the conversion; b4_max_v and b4_min_v: B4 over
-* the second track start (it must stay between VSS and VREF).
+* Each D line and SAMPLE come from their own kit flip-flop on CLK, so every step is timed from
+* the CLK edge as the control logic drives it. Settling is to 1/8 LSB (0.14 mV) of the plate's
+* value 60 ns after the edge.
 .option method=gear klu chgtol=1e-15
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -49,7 +42,7 @@ xsw vin top sample vdda 0 tgate
 xdrv d8 d7 d6 d5 d4 d3 d2 d1 d0 vin sample b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vref vdda 0 cdac_drv
 xarr top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac_array
 cwire top 0 60f
-cgate top 0 0.2p
+cgate top 0 0.27p   ; the preamp gate at tt (preamp_ac)
 .save v(top) v(clk) v(sample) v(vref) v(b4)
 
 .control

@@ -23,7 +23,7 @@ xsw in top sample vdda 0 tgate
 xdac 0 0 0 0 0 0 0 0 0 in sample b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vref vdda 0 cdac_drv
 xarr top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac_array
 cwire top 0 60f
-cpre top 0 0.2p
+cpre top 0 0.27p
 
 .include $ROOT/benches/sample_buffer.spice
 

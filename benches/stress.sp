@@ -87,6 +87,10 @@ xlog clk en cmpp sample lclk eqr pd dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 
 + v(xcore.xswp.d1) v(xcore.xswp.d2) v(xcore.xswp.d3) v(xcore.xswp.g) v(xcore.xswp.n1)
 + v(xcore.xswp.s) v(xcore.xswp.sb) v(xcore.xswp.sd) v(xcore.xswp.sdb) v(xcore.xswp.t1)
 + v(xcore.xswp.tgn) v(xcore.xswp.tgp) v(xcore.xswp.x)
++ v(xcore.xswn.bp) v(xcore.xswn.dn1) v(xcore.xswn.dn2) v(xcore.xswn.dn3) v(xcore.xswn.dn4)
++ v(xcore.xswn.dp1) v(xcore.xswn.dp2) v(xcore.xswn.dp3) v(xcore.xswn.dp4) v(xcore.xswp.bp)
++ v(xcore.xswp.dn1) v(xcore.xswp.dn2) v(xcore.xswp.dn3) v(xcore.xswp.dn4) v(xcore.xswp.dp1)
++ v(xcore.xswp.dp2) v(xcore.xswp.dp3) v(xcore.xswp.dp4)
 .control
 set num_threads=1
 tran 1n 4.5u

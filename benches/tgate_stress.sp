@@ -19,7 +19,7 @@ xsw in out sample vdda 0 tgate
 xdac 0 0 0 0 0 0 0 0 0 in sample b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vref vdda 0 cdac_drv
 xarr out b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac_array
 cwire out 0 60f
-cpre out 0 0.2p
+cpre out 0 0.27p
 
 * DC SIDE at 1.2 V
 * dc_in is swept below VSS for the inputs' absolute rating (--at dc_in=...)
@@ -30,7 +30,7 @@ xswd ind outd sample vdda 0 tgate
 xdacd 0 0 0 0 0 0 0 0 0 ind sample c8 c7 c6 c5 c4 c3 c2 c1 c0 cd vref vdda 0 cdac_drv
 xarrd outd c8 c7 c6 c5 c4 c3 c2 c1 c0 cd cdac_array
 cwired outd 0 60f
-cpred outd 0 0.2p
+cpred outd 0 0.27p
 
 .include $ROOT/benches/sample_buffer.spice
 

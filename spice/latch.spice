@@ -8,13 +8,18 @@ xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * Weak on purpose: the pair then runs at low overdrive, where its gm / I and the latch's
 * resolution are highest. Not lvt, because an lvt tail leaks 0.3 uA at ff, 105 C in power-down.
 xmt ns lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ns rests near VSS after the reset, and lclkb's fall at LCLK threw it to -0.22 V at ff (2.12 V
+* across xmt). The gate capacitor, inverted while ns is low, holds it within 0.04 V of VSS and
+* adds 0.5-0.9 ns to the decision time.
+xkt VDDA ns VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT PAIR
-* 16/1 lvt, 2.7 mV sigma a device. Behind the schematic preamp's gain of 21 at the clock edge it
-* adds 0.18 mV to the input-referred offset (gate-offset run, tt); about 0.28 mV behind the
-* extracted preamp's 13.6 (estimate).
-xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 8/0.5 lvt, about 5.4 mV sigma a device, near 0.5 mV at the input behind the extracted preamp's
+* gain of 13.6 (estimate). At 16/1 its channel charge, emptied into the preamp outputs as the
+* reset pulls ns, a1 and a2 down, threw both outputs to -0.18 V at ff while EQ was high: 2.08 V
+* across the equaliser. A quarter of the gate area keeps them above -0.01 V.
+xm1 a1 INP ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xm2 a2 INN ns VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * REGENERATION
 xm3 x1 x2 a1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

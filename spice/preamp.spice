@@ -1,9 +1,14 @@
 .subckt preamp INP INN OUTP OUTN IBIAS PD EQ VDDA VSS
 
 * POWER-DOWN
-xpip pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpin pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The drawn pdb couples 5 fF to PD. With only its own 20 fF, PD's 0.1 ns fall at wake threw it
+* to -0.26 V (tt), which put 2.06 V across xpc. The gate capacitors add about 260 fF: the PMOS
+* one holds pdb while it is low, the NMOS one while it is high.
+xpip pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpin pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc IBIAS pdb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkp VDDA pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xkn VSS pdb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * TAIL MIRROR
 * Eight equal 4/1 units: the reference takes IBIAS, six make the tail, one feeds the bleed

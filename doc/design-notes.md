@@ -234,6 +234,33 @@ Open points of the switch:
   long (0.42/0.5 um), which lifts their threshold above that common level. The comparator
   bench prints how far both active-low inputs of the hold are pulled below VDDA at once:
   0.079 V at tt, ss and ff (row latch_set_reset_exclusive, at most 0.3 V).
+- **The power-down node went past both rails at wake.** Over whole conversions from power-down,
+  PD's 0.1 ns fall threw the preamp's pdb to -0.26 V, which put 2.06 V between gate and drain of
+  the clamp xpc and 0.26 V forward on the inverter's NMOS drain (stress, tt, 2026-12-26). Cause:
+  the drawn pdb couples 5.1 fF to PD and had about 20 fF of its own. Fix: gate capacitors of
+  8/2 um on pdb, a PMOS to VDDA for the low state and an NMOS to VSS for the high one (about
+  260 fF), and the inverter at 2/1 um. pdb no longer shows among the stress bench's worst devices.
+- **The latch reset pulled the preamp outputs below VSS.** With pdb held, the stress bench read
+  2.08 V at ff (1.90 V at tt) between gate and drain of the equaliser, because at every LCLK fall
+  both outputs went to -0.18 V while EQ was high. Cause: the reset pulls ns, a1 and a2 down, and
+  the charge of the latch pair's channel (16/1 um) leaves through its gates into the outputs,
+  which the preamp cannot hold. A slower reset (a weak lclkb pull-up) still left -0.08 V at ff
+  with 30 ns of reset at ss. Fix: the latch pair at 8/0.5 um, a quarter of the gate area. The
+  outputs stay above -0.006 V and the equaliser sees 1.84 V at ff. The pair's offset share rises
+  to about 0.5 mV at the input (estimate), which adds about 0.1 mV to the 1.35 mV record.
+- **The latch tail's node went below VSS at LCLK rise.** With the smaller pair, the stress bench
+  read 2.12 V between drain and source of the latch tail xmt at ff (2.05 V with the 16/1 um
+  pair, hidden behind the equaliser). Cause: ns rests near VSS after the reset, and lclkb's fall
+  couples it to -0.22 V through the tail and 4.3 fF of drawn wiring. Fix: a PMOS gate capacitor
+  of 8/2 um from ns to VDDA, inverted while ns is low: ns stays above -0.04 V at ff. The
+  decision takes 0.5-0.9 ns longer (4.08 ns at tt, 4.77 ns at ss, 3.87 ns at ff, comparator).
+- **eqgen's pulse node went past VDDA.** Behind the latch, eqgen's eqb read 0.08 V above VDDA at
+  ff (1.98 V on the output NMOS), thrown by eqrd's edge into a node of a few femtofarads. Fix:
+  gate capacitors of 2/2 um on eqb, an NMOS to VSS and a PMOS to VDDA.
+- **Small logic nodes still pass the rails at ff (open).** After these fixes the comparator's
+  worst at ff is 1.98 V, on the SR hold's stack nodes qm and qbm and on eqgen's eqrb and eqrd,
+  each thrown 0.07-0.08 V past a rail by a fast gate edge (stress, ff, 2026-12-26). The same
+  cure applies: load each node or slow the edge that drives it.
 
 ## Benches
 
@@ -259,6 +286,10 @@ Open points of the switch:
   third input, then +0.6 V, let the N side take B7 (code 765). Fix: +0.66 V (code 790), where P
   takes B8 and then B7 and keeps B6: 0.317 V forward with the fault against 0.164 V without it
   (stress at tt, 2026-12-26). The planted fault drv_pmos_width holds that case.
+- **The stress bench failed to read its run after the switch's merge.** Its post stopped on 18
+  nodes not saved (xcore.xswn.bp, dn1-dn4, dp1-dp4 and the same on xswp), which the merged
+  switch has and the deck's list predates. Fix: the .save lines regenerated from the run's listing
+  with `benches/stress.py --save-lines`.
 
 ## Power-down
 
