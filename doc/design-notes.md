@@ -369,6 +369,8 @@ Open points of the switch:
   The threshold terms add to 1.45 mV; the rest of the 1.61 mV is the kit's other mismatch terms
   and the spread of a 30-sample estimate (about 13%). The pair carries 84% of the variance and
   the bleed sinks 13%; the NMOS loads, which carry a tenth of the current, almost nothing.
+  The table is of the comparator at that time. The preamp pair is now 120/1 um and the latch
+  pair 8/0.5 um (the stress notes); the offset record gives the sum as it stands.
 
 - **The offset bench set CI's length.** Each of its 30 samples took about 1.6 minutes: 28
   trials of 312 ns, each from EN low with the bias starting, and the circuit reloaded for each
@@ -623,17 +625,22 @@ the converter benches), 2026-12-25. Nothing stopped working and every row held:
 
 preamp_ac's time constant there is 38.6 ns and 37.7 ns, unmet as at every corner (preamp notes).
 
-After the comparator's repairs (review R25), preamp_ac was run again at both crossings on the
-extracted comparator (`signoff sim signoff/zanrailsar.toml preamp_ac --corner ss --at temp=105
---at vdd=1.7` and `--corner ff --at temp=-40 --at vdd=1.7`, 2026-12-26):
+After the comparator's repairs (review R25) and the stress repairs of the latch and the preamp's
+power-down, preamp_ac and comparator_memory were run again at both crossings on the extracted
+comparator (`signoff sim signoff/zanrailsar.toml BENCH --corner ss --at temp=105 --at vdd=1.7`
+and `--corner ff --at temp=-40 --at vdd=1.7`, 2026-12-26):
 
 | figure | ss, 105 C, 1.7 V | ff, -40 C, 1.7 V | limit |
 |---|---|---|---|
-| preamp_gain_lclk | 14.36 | 21.48 | 10 |
+| preamp_gain_lclk | 15.09 | 22.57 | 10 |
 | least gain over 0-0.65 V | 28.13 | 31.53 | 10 |
-| time constant | 37.7 ns | 32.2 ns | 2.5 ns (pending) |
-| comparator_memory | 0.0060 mV | | 0.29 mV |
-| dac_settle, B8 to 1/8 LSB | 14.86 ns | | 28 ns |
+| time constant | 34.3 ns | 28.8 ns | 2.5 ns (pending) |
+| preamp supply current | 36.3 uA | 47.8 uA | 40 uA at tt only |
+| comparator_memory | 0.0126 mV | | 0.29 mV |
+
+The preamp draws 47.8 uA at ff, -40 C, above the 40 uA that its row holds at tt. Both that row
+and the converter's power row are judged at tt, so nothing fails, but the current's spread over
+the corners was not broken down.
 
 The timing assumes a CLK duty cycle of 50 %. The gain at LCLK with the high half at 45 % of the
 period, read in copies of the preamp_ac deck, is 12.5 at ss 105 C and 12.8 at ss; at 40 % it
