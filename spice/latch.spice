@@ -2,7 +2,11 @@
 
 * CLOCK
 xcip lclkb LCLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lclkb's 0.2 ns fall released the reset switches before the tail lifted x1 and x2, and threw
+* both to -0.055 V at ff. A weak pull-down and the gate capacitor slow the fall, so the tail is
+* on before the reset lets go. The capacitor holds lclkb low against the output buffer's edges.
+xcin lclkb LCLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkc VDDA lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
 * Weak on purpose: the pair then runs at low overdrive, where its gm / I and the latch's
@@ -50,6 +54,14 @@ xb1p qb x1b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=
 xb2p qb q VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1n qb x1b qbm VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2n qbm q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* qm and qbm float between the stacked NMOS, and the falling edge of qb or q threw them to
+* -0.08 V at ff. A PMOS gate capacitor each, inverted while the node is low, holds them.
+xkq VDDA qm VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkb VDDA qbm VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* As the hold flips, the rising output kicks the other 0.04 V past VDDA before it falls, and
+* the fast edges kick o1, o2 and the stack nodes. A gate capacitor on each output slows them.
+xkqn VSS q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkbn VSS qb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT BUFFERS
 xo1p o1 q VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -187,14 +187,14 @@ in doc/.
 | part | area | how |
 |---|---|---|
 | preamp | 2956 um2 | drawn (`signoff run signoff/comparator.toml`, 2026-12-26) |
-| latch | 2000 um2 | drawn, same run |
+| latch | 2420 um2 | drawn, same run |
 | control logic | 6732 um2 | placed and routed by `make flow` (82.05 x 82.05 um die) |
 | DAC arrays | about 19000 um2 | estimate: 1024 units of 3.4 x 3.4 um at a 4.3 um pitch |
 | switches, drivers, VREF decoupling, bias, eqgen | about 6000 um2 | estimate from device and capacitor areas |
 | total | about 0.037 mm2, 0.04 mm2 with wiring | estimate |
 
 Only the comparator is drawn. The plan's total of 0.035 mm2 is slightly exceeded, mostly because
-the drawn comparator (0.0050 mm2) is larger than its 0.002 mm2 budget.
+the drawn comparator (0.0054 mm2) is larger than its 0.002 mm2 budget.
 
 ## The preamplifier and its 65 nm form
 

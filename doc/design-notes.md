@@ -289,10 +289,44 @@ Open points of the switch:
 - **eqgen's pulse node went past VDDA.** Behind the latch, eqgen's eqb read 0.08 V above VDDA at
   ff (1.98 V on the output NMOS), thrown by eqrd's edge into a node of a few femtofarads. Fix:
   gate capacitors of 2/2 um on eqb, an NMOS to VSS and a PMOS to VDDA.
-- **Small logic nodes still pass the rails at ff (open).** After these fixes the comparator's
-  worst at ff is 1.98 V, on the SR hold's stack nodes qm and qbm and on eqgen's eqrb and eqrd,
-  each thrown 0.07-0.08 V past a rail by a fast gate edge (stress, ff, 2026-12-26). The same
-  cure applies: load each node or slow the edge that drives it.
+- **The SR hold's stack nodes went below VSS at ff.** The stress bench read 1.98 V across the
+  hold's upper NMOS (stress, ff, 2026-12-26). Cause: qm and qbm float once the lower NMOS turns
+  off, and the falling edge of qb or q threw them to -0.08 V. Fix: a PMOS gate capacitor of
+  2/2 um from each node to VDDA, inverted while the node is low. Both stay above -0.011 V.
+- **eqgen's input buffer went past VDDA.** eqrb and eqrd read 0.07 V above VDDA at ff (1.97 V),
+  thrown by EQR's edge from the logic and by eqrb's own edge through the inverters' gate-drain
+  capacitance. Fix: gate capacitors of 2/2 um on each node, an NMOS to VSS and a PMOS to VDDA.
+  Both now stay within 0.01 V of the rails. The EQ pulse ends 0.5-0.7 ns later.
+- **EQR itself overshot VDDA.** With eqrb held, the worst became 1.957 V on eqgen's input
+  inverter, because the logic's EQR output rises 0.06 V past VDDA on its own edges. Fix: an NMOS
+  gate capacitor of 2/2 um on eqgen's input. EQR now peaks at 1.924 V.
+- **The latch's x nodes went below VSS at LCLK rise.** Hidden behind the hold, x1 and x2 reached
+  -0.055 V (1.955 V on the set-reset inverters). Cause: lclkb fell in 0.2 ns and released the reset
+  switches before the weak tail lifted x1 and x2. Fix: a weaker lclkb pull-down (0.5/0.3 um) and a
+  PMOS gate capacitor of 2/1 um on lclkb. x1 and x2 stay above -0.039 V.
+- **A weaker pull-down alone left lclkb exposed.** With only the weaker pull-down, the output
+  buffer's o1 edge, drawn beside lclkb, threw it to -0.053 V (1.954 V). The gate capacitor on
+  lclkb holds it, now at -0.045 V at worst.
+- **Capacitors on o1 and o2 did not help.** As the hold flipped, q or qb rose 0.043 V past VDDA
+  while o1 or o2 dipped to -0.03 V (1.95 V). PMOS gate capacitors on o1 and o2 left the dip as it
+  was, since o1 is driven and its dip is the kick current through the buffer NMOS's on-resistance.
+  Fix: NMOS gate capacitors of 2/1 um on q and qb instead, which slow the edge that kicks. q and
+  qb now peak at 1.926 V and o1 and o2 at -0.019 V.
+- **Smaller reset switches moved the dip.** Reset switches of 0.42 um on x1 and x2 cut the charge
+  they inject at LCLK rise, but at the next reset the falling x node kicked the other to -0.05 V
+  through the weaker switch. We kept them at 1 um.
+- **Result.** The comparator block reads 1.946 V at ff, 1.855 V at tt and 1.802 V at ss (stress,
+  2026-12-26), against 1.95 V. The worst at ff is now on the logic boundary. LCLK's rising
+  edge kicks CMPN to 1.946 V, and LCLK, which the logic drives to 1.943 V, stands 1.946 V above
+  lclkb in the clock inverter. The decision takes 0.7-0.9 ns longer (4.82 ns at tt, 5.65 ns at
+  ss, 4.55 ns at ff, comparator), and the drawn latch grows from 1959 to 2420 um2.
+- **The offset rose with eqgen's capacitors (open).** offset_sigma reads 1.76 mV at tt on seeds
+  1-30 against 1.36 mV before (offset, tt, 2026-12-26). The latch's changes alone read 1.33 mV,
+  so the rise comes with eqgen's. EQ ended 0.5-0.9 ns later with them; the delay resistor at
+  80 um in place of 90 um puts the end of EQ back (9.8 ns at tt, 13.4 ns at ss, 8.1 ns at ff,
+  comparator bench), but the offset still reads 1.757 mV, so the end of EQ is not the cause.
+  The slower edges of eqrb and eqrd are the next suspect; it was not run down. The row holds
+  (2 mV), and the 100-sample record gives the margin as it stands.
 
 ## Benches
 
