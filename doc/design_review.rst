@@ -242,7 +242,8 @@ on inputs that its benches did not use. Figures after a fix are from ``signoff s
      - moderate
      - EQ delay resistor 90 um in place of 110 um (EQ ends 13.2 ns after the CLK edge at ss),
        inner spines on the preamp outputs (50.5 fF of wiring each against 77 fF), loads
-       5/0.5 um: preamp_gain_lclk 14.4 at ss 105 C 1.7 V and 21.5 at ff -40 C 1.7 V, extracted.
+       5/0.5 um: preamp_gain_lclk 15.3 at ss 105 C 1.7 V and 22.6 at ff -40 C 1.7 V, extracted,
+       with the comparator as it stands after the stress repairs.
        The timing asks for a CLK duty cycle of 45-55 %
      - preamp_ac at tt, ss, ff (preamp_gain_lclk); the crossings recorded in the design notes
    * - R26

@@ -51,7 +51,8 @@ within the preamp's 40 uA, and the latch sees the preamp's gain at its clock edg
 
     make dc8     # the main job: the converter (transistors, extracted comparator, logic as RTL
                  # through d_cosim) at typical on the eight DC inputs; it prints each input's
-                 # code and error in plain sentences; @@DC8TIME@@
+                 # code and error in plain sentences; about 7 minutes on a clean clone,
+                 # the build included (2026-12-26)
     make test    # the tests, as CI runs them (.ci/run): build from source, unit tests,
                  # signoff run on each configuration in signoff/, then signoff/pending; about
                  # 25 minutes on 8 cores (about 130 core-minutes), silent for most of that
@@ -96,7 +97,8 @@ PARAMS is a parameter file that the model bench writes in its run folder (`param
   eqgen, bias) and cdac_array, typed out by `spice/gen_cdac.py`; the levels above
   (comparator.spice; sar_adc.spice with sar_core, the analog, and sar_adc, the analog and the
   logic) with their estimated wire loads.
-- `rtl/`: sar_ctrl.sv, its synthesis script and the cell-netlist converter.
+- `rtl/`: sar_ctrl.sv (with the kit's clock gate on EN), its synthesis script and the
+  cell-netlist converter.
 - `tb/`: the logic's self-checking testbench, its model of the analog and the reset test.
 - `flow/`: the OpenROAD flow script, its configuration, constraints and report reader.
 - `model/`: the behavioural model, its ideal parameters, the linearity and sweep records and the
@@ -110,5 +112,6 @@ PARAMS is a parameter file that the model bench writes in its run folder (`param
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/faults/` the
   planted faults that signoff applies to a copy.
 - `doc/`: the datasheet, design notes (each failure, its cause, its fix), the design review
-  record, the bench list, the model's records, the records of the attempts on unmet rows, and the
-  plots.
+  record, the bench list, the model's records, the offset record, the records of the attempts on
+  unmet rows, the plots, and `doc/tables.py`, which writes the result tables of this README, the
+  datasheet and the bench list from a signoff run.

@@ -184,17 +184,13 @@ in doc/.
 
 ## Area
 
-| part | area | how |
-|---|---|---|
-| preamp | 2956 um2 | drawn (`signoff run signoff/comparator.toml`, 2026-12-26) |
-| latch | 2420 um2 | drawn, same run |
-| control logic | 6732 um2 | placed and routed by `make flow` (82.05 x 82.05 um die) |
-| DAC arrays | about 19000 um2 | estimate: 1024 units of 3.4 x 3.4 um at a 4.3 um pitch |
-| switches, drivers, VREF decoupling, bias, eqgen | about 6000 um2 | estimate from device and capacitor areas |
-| total | about 0.037 mm2, 0.04 mm2 with wiring | estimate |
-
-Only the comparator is drawn. The plan's total of 0.035 mm2 is slightly exceeded, mostly because
-the drawn comparator (0.0054 mm2) is larger than its 0.002 mm2 budget.
+Only the comparator is drawn. In the CI run of `signoff run signoff/comparator.toml`
+(@@CIDATE@@) the preamp is drawn in @@PREAMP_AREA@@ um2 and the latch in @@LATCH_AREA@@ um2. The control
+logic is placed and routed by `make flow` on an 82.05 x 82.05 um die (6732 um2). The rest is
+estimated from device and capacitor areas: the two DAC arrays about 19000 um2 (1024 units of
+3.4 x 3.4 um at a 4.3 um pitch), and the switches, drivers, VREF decoupling, bias and eqgen about
+6000 um2. The macro then takes about 0.037 mm2, 0.04 mm2 with wiring, slightly above the plan's
+0.035 mm2, mostly because the drawn comparator is larger than its 0.002 mm2 budget.
 
 ## The preamplifier and its 65 nm form
 
@@ -226,7 +222,7 @@ Devices in Analog Circuits" (Journal of Semiconductor Technology and Science, vo
 | phase margin | 60.1 degrees | none applies (open loop, one dominant pole) |
 | gain at the latch clock edge | | row preamp_gain_lclk |
 | supply current | | row preamp_current |
-| area | 192.6 um2 after placement | 2956 um2 drawn, with the bleed sinks, equalisation switch and power-down |
+| area | 192.6 um2 after placement | as drawn in the Area section, with the bleed sinks, equalisation switch and power-down |
 
 Our figures are those of preamp_ac in the results (gain and time constant at each common mode,
 on the extracted preamp with its bias).

@@ -598,6 +598,12 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   row by 3.1 dB. dc8's error from the best line at tt rose from 0.53 to 0.71 LSB (limit 1 LSB).
   We keep the offset margin (1.35 mV against 2 mV on 100 samples) over the stretch margin. A pair
   near 100 um2 would sit between the two; it was not run.
+- **The SNDR stretch row was lost at ff.** After the stress repairs of the switch, the drivers
+  and the comparator, the CI run of 2026-12-26 reads the least ff sample at 58.57 dB (4 of the
+  30 samples below 59 dB; tt 60.45 dB, ss 60.90 dB), so the stretch row of 59 dB is missed and
+  listed in signoff/pending; the binding 56 dB row holds by 2.6 dB. The trade is the offset's
+  margin (the 120/1 um pair) and the devices' 1.95 V rating over whole conversions, which we keep.
+  Which of the stress repairs cost the 0.5 dB after the pair's 0.35 dB was not separated.
 - **The settling run drove the plate below ground.** Held from t = 0 with a 10 Gohm resistor to
   1.2 V, the plate's DC level at ff came from the switch's leakage, not the resistor, and the
   steps drove it to -0.15 V. The forward-biased junctions then looked like a 16 ns time constant.
@@ -666,11 +672,11 @@ and `--corner ff --at temp=-40 --at vdd=1.7`, 2026-12-26):
 
 | figure | ss, 105 C, 1.7 V | ff, -40 C, 1.7 V | limit |
 |---|---|---|---|
-| preamp_gain_lclk | 15.09 | 22.57 | 10 |
+| preamp_gain_lclk | 15.26 | 22.56 | 10 |
 | least gain over 0-0.65 V | 28.13 | 31.53 | 10 |
-| time constant | 34.3 ns | 28.8 ns | 2.5 ns (pending) |
+| time constant | 34.5 ns | 28.8 ns | 2.5 ns (pending) |
 | preamp supply current | 36.3 uA | 47.8 uA | 40 uA at tt only |
-| comparator_memory | 0.0126 mV | | 0.29 mV |
+| comparator_memory | 0.0187 mV | | 0.29 mV |
 
 The preamp draws 47.8 uA at ff, -40 C, above the 40 uA that its row holds at tt. Both that row
 and the converter's power row are judged at tt, so nothing fails, but the current's spread over
