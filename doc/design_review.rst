@@ -249,8 +249,10 @@ on inputs that its benches did not use. Figures after a fix are from ``signoff s
    * - R26
      - offset_sigma 1.82 mV on seeds 1-30 but 2.10 mV on seeds 31-60 (extracted, tt)
      - moderate
-     - Pair 120/1 um, a third more area: 1.35 mV on 100 samples (95 % interval 1.16-1.54 mV),
-       1.20 mV on seeds 1-30. The model's least SNDR at ff falls from 59.43 to 59.09 dB
+     - Pair 120/1 um, a third more area: 1.35 mV on 100 samples at first. After the stress
+       repairs of the latch and eqgen, 1.70 mV on 100 samples (95 % interval 1.46-1.93 mV) and
+       1.76 mV on seeds 1-30 and on 31-60. The model's least SNDR at ff fell to 58.57 dB, so the
+       59 dB stretch row is missed (pending)
      - offset (offset_sigma, 30 samples); ``make offset-record`` (100 samples, doc/offset-record.md)
    * - R27
      - With EN low and CLK running, VDDD drew 22.3 uA at ff: the registers' clocks toggled

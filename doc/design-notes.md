@@ -357,6 +357,11 @@ Open points of the switch:
   switch has and the deck's list predates. Fix: the .save lines regenerated from the run's listing
   with `benches/stress.py --save-lines`.
 
+- **The clock gate's rows stopped the sign-off run.** The first CI run with the clock_gate bench
+  ended in an error on its three rows: the deck never uses {vdd}, which the corners set, since
+  the logic alone has no VDDA. Fix: each row gives that reason, so that signoff knows VDDD is the
+  supply that the corners move (CI run of 2026-12-26).
+
 ## Power-down
 
 - **7.5 uA on VDDA in power-down at ff (row: 5 uA).** The powerdown bench (ff, 105 C) read
@@ -419,8 +424,10 @@ Open points of the switch:
   gave 1.82 mV but seeds 31-60 2.10 mV, and 90 samples 1.81 mV with a 95 % interval of
   1.58-2.12 mV. The 90/1 um pair carried about 86 % of the variance. Fix: the pair at 120/1 um,
   a third more area. The 100-sample record (`make offset-record`, tt, extracted, 2026-12-26)
-  reads 1.35 mV (1.16-1.54 mV); seeds 1-30 give 1.20 mV, 31-60 1.27 mV, 61-90 1.39 mV. The
-  larger gate costs linearity through the plates' capacitance (the model notes).
+  read 1.35 mV (1.16-1.54 mV); seeds 1-30 gave 1.20 mV, 31-60 1.27 mV, 61-90 1.39 mV. The
+  larger gate costs linearity through the plates' capacitance (the model notes). After the
+  stress repairs of the latch and eqgen (preamp and latch notes) the record reads 1.70 mV
+  (1.46-1.93 mV), 1.76 mV on seeds 1-30 and on 31-60 (`make offset-record`, 2026-12-26).
 - **The offset record could pass on an incomplete run.** Its first version skipped a sample
   folder without a log. It now fails on a missing log, a garbled figure or a sample count other
   than the one asked for (tests/test_offset_record.py).
@@ -596,7 +603,7 @@ at each corner and mismatch sample (`benches/model_params.py`). Its notes, from
   SNDR of the ten ff samples fell from 59.43 to 59.09 dB (`signoff sim signoff/zanrailsar.toml
   model --corner ff`, 2026-12-26): the stretch row of 59 dB holds by 0.09 dB, the binding 56 dB
   row by 3.1 dB. dc8's error from the best line at tt rose from 0.53 to 0.71 LSB (limit 1 LSB).
-  We keep the offset margin (1.35 mV against 2 mV on 100 samples) over the stretch margin. A pair
+  We keep the offset margin (1.35 mV against 2 mV on 100 samples then) over the stretch margin. A pair
   near 100 um2 would sit between the two; it was not run.
 - **The SNDR stretch row was lost at ff.** After the stress repairs of the switch, the drivers
   and the comparator, the CI run of 2026-12-26 reads the least ff sample at 58.57 dB (4 of the

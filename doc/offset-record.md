@@ -5,10 +5,10 @@ Extracted comparator at tt, seeds 1-100 (100 samples), input-referred trip point
 
 | seeds | samples | mean at 0 V (mV) | sigma at 0 V (mV) | mean at 0.6 V (mV) | sigma at 0.6 V (mV) |
 |---|---|---|---|---|---|
-| 1-30 | 30 | -0.440 | 1.204 | -0.433 | 1.185 |
-| 31-60 | 30 | -0.053 | 1.271 | -0.021 | 1.278 |
-| 61-90 | 30 | -0.055 | 1.392 | -0.047 | 1.403 |
-| 91-100 | 10 | +0.518 | 1.743 | +0.506 | 1.745 |
-| 1-100 | 100 | -0.112 | 1.348 | -0.100 | 1.348 |
+| 1-30 | 30 | +0.169 | 1.757 | +0.179 | 1.740 |
+| 31-60 | 30 | +0.074 | 1.759 | +0.082 | 1.775 |
+| 61-90 | 30 | -0.027 | 1.568 | -0.005 | 1.535 |
+| 91-100 | 10 | +0.994 | 1.710 | +1.000 | 1.650 |
+| 1-100 | 100 | +0.164 | 1.697 | +0.177 | 1.682 |
 
-Over all 100 samples the sigma at 0 V lies between 1.16 and 1.54 mV (95 %, normal approximation).
+Over all 100 samples the sigma at 0 V lies between 1.46 and 1.93 mV (95 %, normal approximation).
