@@ -107,7 +107,8 @@ def read_values(path):
         if len(record) != 5:
             raise BadInput(f"{path}, line {number}: {len(record)} fields")
         name, where, text = record[0], record[1], record[2]
-        corner = where.split()[0] if where.split() else ""
+        words = re.split(r"[\s,]+", where.strip())
+        corner = words[0] if words else ""
         if corner not in CORNERS:
             raise BadInput(f"{path}, line {number}: no corner in '{where}'")
         try:
@@ -257,15 +258,18 @@ TIMES_END = "<!-- end of generated bench times -->"
 
 
 def run_minutes(folder):
-    """{bench: [minutes of each run]} under folder: each run folder holds a run.log or command.log,
-    its bench is the folder above it, and its time runs from its first file to its last."""
+    """{bench: [minutes of each run]} under folder: each run folder (spec/BENCH/CORNER) holds a
+    run.log or command.log, and its time runs from its first file to its last."""
     found = {}
     if not os.path.isdir(folder):
         raise BadInput(f"{folder}: no such folder")
     for path, _, files in os.walk(folder):
         if "run.log" not in files and "command.log" not in files:
             continue
-        times = [os.path.getmtime(os.path.join(path, name)) for name in files]
+        # a bench's run sits in spec/BENCH/CORNER; a fault's own log folder does not
+        if os.path.basename(os.path.dirname(os.path.dirname(path))) != "spec":
+            continue
+        times = [os.lstat(os.path.join(path, name)).st_mtime for name in files]
         bench = os.path.basename(os.path.dirname(path))
         found.setdefault(bench, []).append((max(times) - min(times)) / 60)
     if not found:

@@ -27,7 +27,7 @@ class Tables(unittest.TestCase):
 
     def test_rows_in_order_include_first(self):
         names = [line.split("|")[1].strip().split(",")[0] for line in self.lines()[2:]]
-        self.assertEqual(names, ["wake_up", "sndr", "device_stress_v"])
+        self.assertEqual(names, ["wake_up", "sndr", "device_stress_v", "offset_sigma"])
 
     def test_worst_of_a_max_row_either_order(self):
         # ss holds 1.5 then 1.3; ff holds 1.7 then 1.8
@@ -38,6 +38,11 @@ class Tables(unittest.TestCase):
         line = self.line_of("sndr")
         self.assertIn("| 58 dB |", line)
         self.assertIn("10 samples", line)
+
+    def test_statistic_row_takes_its_corner_before_the_comma(self):
+        line = self.line_of("offset_sigma")
+        self.assertIn("30 samples (sigma)", line)
+        self.assertIn("| 1.8 mV |", line)
 
     def test_unmet_value_is_marked(self):
         self.assertIn("**2.5 us, unmet**", self.line_of("wake_up"))
@@ -129,7 +134,7 @@ class ModelTables(unittest.TestCase):
 
 class BenchTimes(unittest.TestCase):
     def make_run(self, root, bench, corner, seconds, log="run.log"):
-        folder = os.path.join(root, bench, corner)
+        folder = os.path.join(root, "spec", bench, corner)
         os.makedirs(folder)
         for name, offset in (("run.sp", 0), (log, seconds)):
             path = os.path.join(folder, name)
@@ -141,14 +146,18 @@ class BenchTimes(unittest.TestCase):
             self.make_run(tmp, "wake", "tt", 120)
             self.make_run(tmp, "wake", "ss", 60)
             self.make_run(tmp, "logic", "tt", 30, "command.log")
+            self.make_run(os.path.join(tmp, "faults", "one", "run"), "wake", "tt", 60)
+            with open(os.path.join(tmp, "faults", "one", "run.log"), "w"):
+                pass
             text = tables.times_table([("converter", tmp)])
-        self.assertIn("| converter | wake | 2 | 3.00 |", text)
+        self.assertIn("| converter | wake | 3 | 4.00 |", text)
         self.assertIn("| converter | logic | 1 | 0.50 |", text)
-        self.assertIn("in all 3.5 core-minutes", text)
+        self.assertIn("in all 4.5 core-minutes", text)
+        self.assertNotIn("| faults |", text)
 
     def test_folder_without_runs_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
-            os.makedirs(os.path.join(tmp, "wake", "tt"))
+            os.makedirs(os.path.join(tmp, "spec", "wake", "tt"))
             with self.assertRaises(tables.BadInput):
                 tables.run_minutes(tmp)
         with self.assertRaises(tables.BadInput):

@@ -362,6 +362,12 @@ Open points of the switch:
   the logic alone has no VDDA. Fix: each row gives that reason, so that signoff knows VDDD is the
   supply that the corners move (CI run of 2026-12-26).
 
+- **Active power rose from 144.6 to 166.9 uW.** The CI run of 2026-12-26 reads VDDA 110.3 uW,
+  VDDD 47.0 uW and the reference 9.5 uW at tt, against 97.3, 38.3 and 9.0 uW before the repairs
+  of the drivers, the switch and the comparator. The gate capacitors that hold the drivers'
+  inputs and small nodes, and the ramped gates of B8 to B5, are charged at every step; they were
+  not weighed one by one. The row (250 uW) holds.
+
 ## Power-down
 
 - **7.5 uA on VDDA in power-down at ff (row: 5 uA).** The powerdown bench (ff, 105 C) read
@@ -518,7 +524,8 @@ Merging halves the device area or better, as in the seed paper's Table 2, but th
 spines more than undo it: the comparator was 0.0054 mm2 against the plan's 0.002 mm2. With the
 pair at 120/1 um, the smaller loads and the inner spines below, the preamp is drawn in 2956.2 um2
 (36.8 x 78.5 um) and the comparator in 0.0050 mm2 (`signoff run signoff/comparator.toml`,
-2026-12-26).
+2026-12-26). The stress repairs' gate capacitors then grew the preamp to 3085 um2 and the latch
+to 2420 um2 (the same command in the CI run of 2026-12-26).
 
 - **The preamp gained too little at the latch clock at the slow-hot crossing (review R25).**
   preamp_gain_lclk read 9.41 at ss, 105 C, 1.7 V on the extracted preamp. The preamp integrates
