@@ -121,6 +121,9 @@ timing on the RTL.
 
 ![wake waveform](wake.png)
 
+The wake waveform: `make figures` from `signoff sim signoff/zanrailsar.toml wake --corner tt`
+(2026-12-26), transistors with the comparator extracted, no mismatch.
+
 ## Input and reference loading
 
 Each input drives its top plate and the B4 group while tracking. The charge it supplies per
@@ -275,6 +278,9 @@ in doc/.
 
 ![model linearity](model_linearity.png)
 
+The spectrum and the linearity plots: `make figures` from the model's block runs at tt
+(`signoff sim signoff/zanrailsar.toml model --corner tt --samples 0`, 2026-12-26), no mismatch.
+
 ## Area
 
 Only the comparator is drawn. In the CI run of `signoff run signoff/comparator.toml`
@@ -321,3 +327,5 @@ Our figures are those of preamp_ac in the results (gain and time constant at eac
 on the extracted preamp with its bias).
 
 ![comparator layout](comparator_layout.png)
+
+The drawn preamp and latch as `make layout` draws them (`make layout-png`, 2026-12-26).
