@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""stress.py: the stress bench's figures from its expanded netlist and waveforms.
-
-The deck writes stress_listing.txt (ngspice `listing e`) and stress_waves.raw (binary raw of the
-saved node voltages). Over the devices of the switches, the drivers, the arrays and the comparator
-it prints
-
-    device_stress_v      largest voltage between two terminals other than the bulk: gate-drain,
-                         gate-source and drain-source of each MOSFET, plate to plate of each MIM
-                         capacitor
-    junction_forward_v   largest forward bias of a junction: drain or source to bulk (bulk above
-                         an NMOS terminal, a PMOS terminal above its bulk), each PMOS bulk (its
-                         n-well) against the substrate, anode to cathode of each diode
-
-and, as lines without a figure, the device, terminals and time that set each, and the worst of
-each block.
-
-usage: stress.py [LISTING RAW]     (default: $SIGNOFF_DIR/stress_listing.txt, stress_waves.raw)
-       stress.py --save-lines LISTING   the .save lines that the deck needs for that netlist
-Exits non-zero, printing no figure, when a file is missing or garbled or a node is not saved.
-"""
 import os
 import re
 import sys

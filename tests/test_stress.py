@@ -13,9 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import stress  # noqa: E402
 
 LISTING = os.path.join(CASES, "listing.txt")
-RAW = os.path.join(CASES, "waves.raw")
-
-# The signals of waves.raw, one point a nanosecond
+# The raw file is written from these signals for each run of the tests, one point a nanosecond
+RAW_DIR = tempfile.TemporaryDirectory()
+RAW = os.path.join(RAW_DIR.name, "waves.raw")
 TIME = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
 WAVES = {
     "vdda": [1.8] * 5,
@@ -43,6 +43,14 @@ def write_raw(path, time, waves):
     with open(path, "wb") as f:
         f.write(("\n".join(lines) + "\nBinary:\n").encode())
         f.write(data.tobytes())
+
+
+def setUpModule():
+    write_raw(RAW, TIME, WAVES)
+
+
+def tearDownModule():
+    RAW_DIR.cleanup()
 
 
 def figures(time, waves):
@@ -193,7 +201,4 @@ class BadInput(unittest.TestCase):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1 and sys.argv[1] == "--write-case":
-        write_raw(RAW, TIME, WAVES)
-    else:
-        unittest.main()
+    unittest.main()
